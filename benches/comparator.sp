@@ -1,0 +1,84 @@
+comparator: decision time at 1 mV in both modes, offset from a slow ramp
+
+.param T = 8.333333n
+.param modelevel = 1
+.param edge = 100p
+.param vcm = 0.9
+
+* supplies from a ramp, vcm through 10 Ohm
+vsupply vdd 0 pwl(0 0 20n {vdd})
+vbench vddbench 0 pwl(0 0 20n {vdd})
+vcmsource cmsource 0 pwl(0 0 20n {vcm})
+rcm cmsource vcm 10
+ibias vdd ibias pwl(0 0 20n 10u)
+
+* +1 mV, then -1 mV, then a ramp from -20 mV to +20 mV over 200 decisions
+vinputp sourcep 0 pwl(0 {vcm + 0.5m} {12*T} {vcm + 0.5m} {12*T + edge} {vcm - 0.5m}
++ {24*T} {vcm - 0.5m} {24*T + edge} {vcm - 10m} {224*T} {vcm + 10m})
+vinputn sourcen 0 pwl(0 {vcm - 0.5m} {12*T} {vcm - 0.5m} {12*T + edge} {vcm + 0.5m}
++ {24*T} {vcm + 0.5m} {24*T + edge} {vcm + 10m} {224*T} {vcm - 10m})
+rsourcep sourcep inp 50
+rsourcen sourcen inn 50
+
+* top plates, about 430 fF each
+xplatep inp 0 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xplaten inn 0 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+
+* clock, hold, enable and mode through kit buffers
+vclock clocksource 0 pulse(0 {vdd} 0 {edge} {edge} {T/2 - edge} {T})
+xclockbuffer clocksource 0 0 vddbench vddbench clk sky130_fd_sc_hd__clkbuf_4
+vhold holdsource 0 pwl(0 0 20n {vdd} {2.2*T} {vdd} {2.2*T + edge} 0)
+xholdbuffer holdsource 0 0 vddbench vddbench hold sky130_fd_sc_hd__buf_2
+vcmpen cmpensource 0 pwl(0 0 20n 0 {2.2*T} 0 {2.2*T + edge} {vdd})
+xcmpenbuffer cmpensource 0 0 vddbench vddbench cmpen sky130_fd_sc_hd__buf_2
+vmode modesource 0 pwl(0 0 20n {vdd * modelevel})
+xmodebuffer modesource 0 0 vddbench vddbench mode sky130_fd_sc_hd__buf_1
+chold hold 0 4f
+
+xcomparator inp inn ibias mode hold vcm clk cmpen dp dn vdd 0 comparator
+
+* controller register input
+xdecisionload dp 0 0 vddbench vddbench decisionloaded sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+save v(vdd) v(xcomparator.latchclk) v(xcomparator.latchp) v(xcomparator.latchn)
++ v(xcomparator.prep) v(xcomparator.pren) v(dp)
+
+* fast mode: 226 periods of 8.333 ns
+tran 10p 1883.4n 0 50p uic
+let half = vecmax(v(vdd)) / 2
+let spread = abs(v(xcomparator.latchp) - v(xcomparator.latchn))
+meas tran decidepositive trig v(xcomparator.latchclk) val=$&half rise=1 td=85n targ spread val=$&half rise=1 td=85n
+meas tran decidenegative trig v(xcomparator.latchclk) val=$&half rise=1 td=185n targ spread val=$&half rise=1 td=185n
+let decision_fast_ns = max(decidepositive, decidenegative) * 1e9
+echo "decision_fast_ns = $&decision_fast_ns"
+let commonmode = (v(xcomparator.prep) + v(xcomparator.pren)) / 2
+meas tran preamp_cm_fast_v avg commonmode from=66.7n to=83.3n
+echo "preamp_cm_fast_v = $&preamp_cm_fast_v"
+
+* offset: the input at the falling edge that first decides high
+meas tran flip when v(dp) = $&half rise=1 td=200n
+let period = 8.333333e-9
+let flipedge = (floor(flip / period - 0.5) + 0.5) * period
+let offset_mv = -20 + 40 * (flipedge - 24 * period) / (200 * period)
+echo "offset_mv = $&offset_mv"
+
+* slow mode: 24 periods of 41.67 ns
+alterparam T = 41.666667n
+alterparam modelevel = 0
+reset
+tran 20p 1000n 0 100p uic
+let half = vecmax(v(vdd)) / 2
+let spread = abs(v(xcomparator.latchp) - v(xcomparator.latchn))
+meas tran decidepositive trig v(xcomparator.latchclk) val=$&half rise=1 td=425n targ spread val=$&half rise=1 td=425n
+meas tran decidenegative trig v(xcomparator.latchclk) val=$&half rise=1 td=925n targ spread val=$&half rise=1 td=925n
+let decision_slow_ns = max(decidepositive, decidenegative) * 1e9
+echo "decision_slow_ns = $&decision_slow_ns"
+let commonmode = (v(xcomparator.prep) + v(xcomparator.pren)) / 2
+meas tran preamp_cm_slow_v avg commonmode from=333n to=416n
+echo "preamp_cm_slow_v = $&preamp_cm_slow_v"
+.endc
+
+.include cells/comparator.spice
+.end

@@ -1,0 +1,124 @@
+"""Conversion arithmetic of the sub-binary SAR: weights, decisions and codes."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+BITS = 9
+LSB_VOLTS = 1.6 / 256
+
+
+class MeasurementError(Exception):
+    """A record that cannot give a figure."""
+
+
+def read_weights(path):
+    """Nine weights in LSB, one per line after '#' comments, b1 first."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"no weight table at {path}")
+    weights = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        fields = text.split()
+        if len(fields) != 2 or fields[0] != f"w{len(weights) + 1}":
+            raise MeasurementError(f"{path}:{number}: expected 'w{len(weights) + 1} value', got {line!r}")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number: {fields[1]!r}") from None
+        if not math.isfinite(value) or value <= 0:
+            raise MeasurementError(f"{path}:{number}: weight must be positive, got {value}")
+        weights.append(value)
+    if len(weights) != BITS:
+        raise MeasurementError(f"{path}: {len(weights)} weights, expected {BITS}")
+    return np.array(weights)
+
+
+def estimate(decisions, weights):
+    """Input estimate in LSB: x = sum(dk wk) - w1 + w9/2."""
+    decisions = np.asarray(decisions)
+    weights = np.asarray(weights, dtype=float)
+    if decisions.shape[-1] != BITS or weights.shape != (BITS,):
+        raise MeasurementError("decisions and weights must have nine entries")
+    if not np.isin(decisions, (0, 1)).all():
+        raise MeasurementError("decisions must be 0 or 1")
+    return decisions @ weights - weights[0] + weights[-1] / 2
+
+
+def code8(x):
+    """8-bit output code."""
+    return np.clip(np.floor(x) + 128, 0, 255).astype(int)
+
+
+def code10(x):
+    """Corrected word at a quarter LSB."""
+    return np.clip(np.round(4 * x) + 512, 0, 1023).astype(int)
+
+
+def ideal_level_volts(code):
+    """Differential input at the centre of an 8-bit code."""
+    return (np.asarray(code) - 127.5) * LSB_VOLTS
+
+
+def words_from_waveform(time, valid, bits, threshold):
+    """Decision words read in the middle of every high pulse of 'valid'.
+
+    bits has one column per decision, d1 first. A pulse still open at the
+    end of the record is not a word.
+    """
+    time = np.asarray(time, dtype=float)
+    valid = np.asarray(valid, dtype=float)
+    bits = np.asarray(bits, dtype=float)
+    if time.ndim != 1 or len(time) < 2 or valid.shape != time.shape:
+        raise MeasurementError("time and valid must be matching vectors")
+    if bits.shape != (len(time), BITS):
+        raise MeasurementError(f"bits must have {BITS} columns, one row per time point")
+    if not (np.isfinite(valid).all() and np.isfinite(bits).all()):
+        raise MeasurementError("waveform holds a non-finite value")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise")
+
+    high = valid > threshold
+    edges = np.diff(high.astype(int))
+    starts = np.flatnonzero(edges == 1) + 1
+    ends = np.flatnonzero(edges == -1) + 1
+    if high[0]:
+        ends = ends[1:] if len(ends) else ends
+    words = []
+    for start in starts:
+        later = ends[ends > start]
+        if not len(later):
+            break
+        middle = 0.5 * (time[start] + time[later[0]])
+        row = [np.interp(middle, time, bits[:, k]) > threshold for k in range(BITS)]
+        words.append(np.array(row, dtype=int))
+    return np.array(words, dtype=int).reshape(-1, BITS)
+
+
+def worst_error(codes, ideal):
+    """Largest code error in LSB and where it is, the first such place on a tie."""
+    codes = np.asarray(codes)
+    ideal = np.asarray(ideal)
+    if codes.shape != ideal.shape or codes.size == 0:
+        raise MeasurementError("codes and ideal codes must be non-empty and of one length")
+    errors = np.abs(codes - ideal)
+    where = int(np.argmax(errors))
+    return float(errors[where]), where
+
+
+def first_good(errors, limit):
+    """Number (from 1) of the first conversion from which every error stays within limit.
+
+    Returns len(errors) + 1 when no such conversion is in the record.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0:
+        raise MeasurementError("no conversions")
+    for index in range(len(errors)):
+        if np.all(errors[index:] <= limit):
+            return index + 1
+    return len(errors) + 1

@@ -1,0 +1,64 @@
+"""Converter power in fast and slow mode, and the codes around the mode change."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from conversion import MeasurementError, code8, estimate, read_weights, words_from_waveform
+from records import read_wrdata
+from supply import average_power
+
+CONVERSIONS = 8
+LEVEL = 88
+SUPPLIES = [("vdd", "i_vdd"), ("vrefp", "i_vrefp"), ("vrefn", "i_vrefn"), ("vcm", "i_vcm")]
+
+
+def rising_edges(time, signal, threshold):
+    above = signal > threshold
+    index = np.flatnonzero(~above[:-1] & above[1:]) + 1
+    return time[index]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    names = ["valid"] + [f"d{k}" for k in range(1, 10)] + ["mode"]
+    names += [name for pair in SUPPLIES for name in pair]
+    record = read_wrdata(folder / "power.txt", names)
+    time = record["time"]
+    threshold = 0.5 * record["vdd"].max()
+
+    # valid rises once a conversion, so successive rises bound whole conversions
+    edges = rising_edges(time, record["valid"], threshold)
+    fast_mode = np.interp(edges, time, record["mode"]) > threshold
+    fast, slow = edges[fast_mode], edges[~fast_mode]
+    if len(fast) < CONVERSIONS + 1 or len(slow) < CONVERSIONS + 2:
+        raise MeasurementError(f"{len(fast)} fast and {len(slow)} slow conversions, too few to average")
+
+    # ngspice gives a source's current into its positive node, so drawn current is its negative
+    voltages = [record[volts] for volts, _ in SUPPLIES]
+    currents = [-record[amps] for _, amps in SUPPLIES]
+    fast_power = average_power(time, voltages, currents, fast[-CONVERSIONS - 1], fast[-1])
+    slow_power = average_power(time, voltages, currents, slow[-CONVERSIONS - 1], slow[-1])
+
+    bits = np.column_stack([record[f"d{k}"] for k in range(1, 10)])
+    words = words_from_waveform(time, record["valid"], bits, threshold)
+    if len(words) != len(edges) - (record["valid"][-1] > threshold):
+        raise MeasurementError("words and conversions do not line up")
+    codes = code8(estimate(words, read_weights(Path("benches/nominal_weights.txt"))))
+    first_slow = len(fast)
+    print(f"power_fast_mw = {fast_power * 1e3:.4f}")
+    print(f"power_slow_mw = {slow_power * 1e3:.4f}")
+    print(f"first_code_after_change = {codes[first_slow]}")
+    print(f"second_code_after_change = {codes[first_slow + 1]}")
+    print(f"code_error_fast_lsb = {abs(codes[first_slow - 1] - LEVEL)}")
+    print(f"code_error_slow_lsb = {abs(codes[-1] - LEVEL)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"power: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,60 @@
+power: converter power at 10 MS/s, then at 2 MS/s after a mode change
+
+.param T = 8.333333n
+.param edge = 100p
+.param vcm = 0.9
+.param level = {(88 - 127.5) * 6.25m / 2}
+
+* converter supplies from a ramp, references through 10 Ohm
+vsupply vdd 0 pwl(0 0 100n {vdd})
+vrefpsource refpsource 0 pwl(0 0 100n 1.4)
+rrefp refpsource vrefp 10
+vrefnsource refnsource 0 pwl(0 0 100n 0.4)
+rrefn refnsource vrefn 10
+vcmsource cmsource 0 pwl(0 0 100n {vcm})
+rcm cmsource vcm 10
+ibias vdd ibias pwl(0 0 100n 10u)
+
+* bench logic on its own supply, left out of the converter's power
+vbench vddbench 0 pwl(0 0 100n {vdd})
+
+* a code near the lower quarter through 50 Ohm
+vinputp sourcep 0 pwl(0 0 100n {vcm + level})
+vinputn sourcen 0 pwl(0 0 100n {vcm - level})
+rsourcep sourcep vinp 50
+rsourcen sourcen vinn 50
+
+* Bench clock: 120 MHz, then 24 MHz from 160T. The select and the mode pin
+* change at 159.75T, when both clocks are low, so the clock has no runt.
+vfastclock fastsource 0 pulse(0 {vdd} 0 {edge} {edge} {T/2 - edge} {T})
+vslowclock slowsource 0 pulse(0 {vdd} 0 {edge} {edge} {2.5*T - edge} {5*T})
+vselect selectsource 0 pwl(0 0 {159.75*T} 0 {159.75*T + edge} {vdd})
+xclockmux fastsource slowsource selectsource 0 0 vddbench vddbench clocksource sky130_fd_sc_hd__mux2_1
+xclockbuffer clocksource 0 0 vddbench vddbench clk sky130_fd_sc_hd__clkbuf_4
+vreset resetsource 0 pwl(0 0 {36.5*T} 0 {36.5*T + edge} {vdd})
+xresetbuffer resetsource 0 0 vddbench vddbench rst_n sky130_fd_sc_hd__buf_1
+vmode modesource 0 pwl(0 0 100n {vdd} {159.75*T} {vdd} {159.75*T + edge} 0)
+xmodebuffer modesource 0 0 vddbench vddbench mode sky130_fd_sc_hd__buf_1
+
+* converter
+xcore vinp vinn vrefp vrefn vcm ibias mode clk cmpen sample rstl
++ b1 b2 b3 b4 b5 b6 b7 b8 b9 dp dn vdd 0 adc_core
+
+* controller
+.model controller d_cosim simulation = "$ROOT/build/cosim/sar_ctrl.so" delay = 400p
+xcontroller clk rst_n dp sample rstl cmpen b1 b2 b3 b4 b5 b6 b7 b8 b9
++ d1 d2 d3 d4 d5 d6 d7 d8 d9 valid vddbench controlled
+
+.control
+set num_threads=1
+save v(valid) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(mode)
++ v(vdd) i(vsupply) v(vrefp) i(vrefpsource) v(vrefn) i(vrefnsource) v(vcm) i(vcmsource)
+* ten fast conversions, then ten slow ones
+tran 20p 6300n 0 250p uic
+wrdata power.txt v(valid) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(mode)
++ v(vdd) i(vsupply) v(vrefp) i(vrefpsource) v(vrefn) i(vrefnsource) v(vcm) i(vcmsource)
+.endc
+
+.include cells/adc_core.spice
+.include benches/controller.spice
+.end

@@ -1,0 +1,46 @@
+"""SFDR of the sampler bench from the held differential top-plate voltage."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from conversion import MeasurementError
+from records import read_wrdata
+from spectrum import sample_at, sfdr_db, sndr_db
+
+SAMPLES = 100
+SIGNAL_BIN = 49
+READ_DELAY = 5e-9
+
+
+def falling_edges(time, signal, threshold):
+    below = signal < threshold
+    index = np.flatnonzero(~below[:-1] & below[1:])
+    fraction = (signal[index] - threshold) / (signal[index] - signal[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    record = read_wrdata(folder / "sampler.txt", ["topp", "topn", "sample", "vdd"])
+    time = record["time"]
+    edges = falling_edges(time, record["sample"], 0.5 * record["vdd"].max())
+    instants = edges + READ_DELAY
+    instants = instants[instants <= time[-1]]
+    if len(instants) < SAMPLES:
+        raise MeasurementError(f"{len(instants)} sampling instants in the record, expected at least {SAMPLES}")
+    instants = instants[-SAMPLES:]
+    held = sample_at(time, record["topp"] - record["topn"], instants)
+    print(f"held_peak_v = {np.abs(held).max():.4f}")
+    print(f"sndr_db = {sndr_db(held, SIGNAL_BIN):.2f}")
+    print(f"sfdr_db = {sfdr_db(held, SIGNAL_BIN):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"sampler: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,52 @@
+sampler: SFDR of the sampled top plates, 4.9 MHz full-scale input at 10 MS/s
+
+.param T = 8.333333n
+.param frame = {12*T}
+.param edge = 100p
+.param vcm = 0.9
+
+* supplies from a ramp, references through 10 Ohm
+vsupply vdd 0 pwl(0 0 20n {vdd})
+vbench vddbench 0 pwl(0 0 20n {vdd})
+vrefpsource refpsource 0 pwl(0 0 20n 1.4)
+rrefp refpsource vrefp 10
+vrefnsource refnsource 0 pwl(0 0 20n 0.4)
+rrefn refnsource vrefn 10
+vcmsource cmsource 0 pwl(0 0 20n {vcm})
+rcm cmsource vcm 10
+ibias vdd ibias pwl(0 0 20n 10u)
+
+* full-scale differential sine through 50 Ohm, 49 periods in 100 samples
+vinputp sourcep 0 sin({vcm} 0.4 4.9meg)
+vinputn sourcen 0 sin({vcm} -0.4 4.9meg)
+rsourcep sourcep vinp 50
+rsourcen sourcen vinn 50
+
+* samplers with their real load, the ladder in the sample state and the preamp held
+xsamplep vinp topp sample vdd 0 sampler
+xsamplen vinn topn sample vdd 0 sampler
+xladder topp topn b1 0 0 0 0 0 0 0 0 rstl vrefp vrefn vcm vdd 0 ladder
+xpreamp topp topn prep pren ibias mode hold vcm vdd 0 preamp
+xlatch prep pren 0 latchp latchn vdd 0 latch
+
+* sampling in cycles 11, 0 and 1 of each conversion, reset in cycle 0
+vsample samplesource 0 pulse(0 {vdd} {11*T} {edge} {edge} {3*T - edge} {frame})
+vrstl rstlsource 0 pulse(0 {vdd} {12*T} {edge} {edge} {T - edge} {frame})
+xsamplebuffer samplesource 0 0 vddbench vddbench sample sky130_fd_sc_hd__buf_2
+xrstlbuffer rstlsource 0 0 vddbench vddbench rstl sky130_fd_sc_hd__buf_2
+xb1buffer vddbench 0 0 vddbench vddbench b1 sky130_fd_sc_hd__buf_2
+xholdbuffer vddbench 0 0 vddbench vddbench hold sky130_fd_sc_hd__buf_2
+xmodebuffer vddbench 0 0 vddbench vddbench mode sky130_fd_sc_hd__buf_1
+csample sample 0 6f
+crstl rstl 0 6f
+
+.control
+set num_threads=1
+save v(topp) v(topn) v(sample) v(vdd)
+* two settling conversions, then 100 samples. The 250 ps step limit leaves a
+* numerical floor near 100 dB; a 50 ps limit read 112 dB at tt.
+tran 20p 10260n 0 250p uic
+wrdata sampler.txt v(topp) v(topn) v(sample) v(vdd)
+.endc
+
+.end

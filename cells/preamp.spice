@@ -1,0 +1,109 @@
+* preamp: resistor-loaded LVT pair with a mode-switched tail and input hold gates
+* Junction areas of a single finger of width W: ad = as = 0.29*W, pd = ps = 2*W + 0.58.
+
+.subckt preamp inp inn outp outn ibias mode hold vcm vdd vss
+
+* hold delay
+* Switch gates are break before make: connect rises only once hold and holdlate
+* are both low, and park rises only once both are high.
+* 0.42/0.25 and 0.84/0.25: long enough channels for a few hundred ps of dead time
+Xdelay1n delay1 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xdelay1p delay1 hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xdelay2n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xdelay2p delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xdelay3n delay3 delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xdelay3p delay3 delay2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xdelay4n holdlate delay3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xdelay4p holdlate delay3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* connect = nor(hold, holdlate)
+* minimum gates, each drives only two small switch gates
+Xconnectn1 connect hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xconnectn2 connect holdlate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xconnectp1 connectstack hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xconnectp2 connect holdlate connectstack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xconnectbarn connectbar connect vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xconnectbarp connectbar connect vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* park = and(hold, holdlate)
+Xparkbarn1 parkbar hold parkstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xparkbarn2 parkstack holdlate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xparkbarp1 parkbar hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xparkbarp2 parkbar holdlate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xparkn park parkbar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xparkp park parkbar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* input gates
+* LVT transmission gates, because standard-Vt gates barely conduct at mid-rail
+* at ss_cold. 2 um: about 2 fF on each top plate while held, and a gate pole
+* near 0.8 GHz at ss_cold (3.6 GHz at tt).
+Xgatepn inp connect gatep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgatepp inp connectbar gatep vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgatenn inn connect gaten vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgatenp inn connectbar gaten vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* park switches to vcm
+* smallest LVT gates, with the whole sampling phase to settle
+Xparkpn vcm park gatep vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xparkpp vcm parkbar gatep vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xparknn vcm park gaten vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xparknp vcm parkbar gaten vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* input pair
+* 8/0.18: gm near 1.2 mS at 80 uA a side, tail node 0.15 V at ss_cold
+Xpairp outn gatep tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xpairn outp gaten tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* loads
+* 1.41/16.2: about 4 kOhm, output common mode 1.33 V at ss_hot
+Xloadp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+Xloadn vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+
+* output bandwidth
+* 3x3 um MIM (16 to 20 fF) with the latch input and the pair's own drain sets
+* the output pole at 2.0 GHz at ff_hot, which bounds the noise bandwidth.
+Xbandp outp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xbandn outn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* bias reference, 10 uA
+* The replica holds the reference unit's drain at the tail voltage, so the
+* mirror units all see the same Vds and the tail is 16 times ibias at every
+* corner. A 1 um replica sat 50 mV low from its narrow-width threshold.
+Xreplica ibias vcm mirror vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4/0.5 units: Vdsat 0.08 V at ss_cold, small gate area for a fast mode change
+Xreference mirror ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail, four groups of 40 uA
+Xtail1a tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail1b tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail1c tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail1d tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail2a tail biasfast vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail2b tail biasfast vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail2c tail biasfast vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail2d tail biasfast vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail3a tail biasfast vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail3b tail biasfast vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail3c tail biasfast vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail3d tail biasfast vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail4a tail biasfast vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail4b tail biasfast vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail4c tail biasfast vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail4d tail biasfast vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* mode switch on the fast groups' gates
+* In slow mode the three fast groups' gates are grounded rather than their
+* drains opened, so the tail keeps its headroom.
+Xmodebarn modebar mode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmodebarp modebar mode vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* 1/0.15 pass: recharges the 12 fast gates within a few ns of a mode change
+Xmodepass ibias mode biasfast vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmodeoff biasfast modebar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* wire loads: 2 fF on each output, 1 fF on each pair gate
+Cwireoutp outp vss 2f
+Cwireoutn outn vss 2f
+Cwiregatep gatep vss 1f
+Cwiregaten gaten vss 1f
+
+.ends preamp

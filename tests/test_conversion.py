@@ -1,0 +1,106 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conversion import (MeasurementError, code8, code10, estimate, first_good, read_weights,
+                        words_from_waveform, worst_error)
+
+CASES = Path(__file__).parent / "cases"
+BINARY = np.array([128, 64, 32, 16, 8, 4, 2, 1, 0.5])
+
+
+def test_binary_table_reads_in_order():
+    weights = read_weights(CASES / "weights_binary.txt")
+    assert weights.tolist() == BINARY.tolist()
+
+
+@pytest.mark.parametrize("name", ["weights_garbled.txt", "weights_short.txt", "no_such_file.txt"])
+def test_bad_weight_tables_fail(name):
+    with pytest.raises(MeasurementError):
+        read_weights(CASES / name)
+
+
+def test_estimate_known_words():
+    assert estimate([1, 0, 0, 0, 0, 0, 0, 0, 0], BINARY) == pytest.approx(0.25)
+    assert estimate([0, 1, 1, 1, 1, 1, 1, 1, 1], BINARY) == pytest.approx(-0.25)
+    assert estimate([1] * 9, BINARY) == pytest.approx(127.75)
+    assert estimate([0] * 9, BINARY) == pytest.approx(-127.75)
+
+
+def test_estimate_catches_reversed_bit_order():
+    # d9 alone must weigh 0.5, not 128
+    assert estimate([0, 0, 0, 0, 0, 0, 0, 0, 1], BINARY) == pytest.approx(-127.25)
+
+
+def test_estimate_catches_a_doubled_weight():
+    wrong = BINARY.copy()
+    wrong[1] *= 2
+    word = [1, 1, 0, 0, 0, 0, 0, 0, 0]
+    assert estimate(word, BINARY) == pytest.approx(64.25)
+    assert estimate(word, wrong) == pytest.approx(128.25)
+
+
+def test_estimate_rejects_bad_decisions():
+    with pytest.raises(MeasurementError):
+        estimate([1, 0, 2, 0, 0, 0, 0, 0, 0], BINARY)
+    with pytest.raises(MeasurementError):
+        estimate([1, 0, 0], BINARY)
+
+
+def test_codes_round_and_clip():
+    assert code8(np.array([-0.25, 0.25, 127.75, -300.0, 300.0])).tolist() == [127, 128, 255, 0, 255]
+    assert code10(np.array([0.3, -0.3, 0.0, 200.0])).tolist() == [513, 511, 512, 1023]
+
+
+def _waveform(words, period=10e-9, step=0.1e-9):
+    time = np.arange(0, period * (len(words) + 1), step)
+    valid = np.zeros_like(time)
+    bits = np.zeros((len(time), 9))
+    for index, word in enumerate(words):
+        start = (index + 0.5) * period
+        # bits settle 1 ns after valid rises and change again 1 ns before it falls
+        valid[(time >= start) & (time < start + 4e-9)] = 1.8
+        bits[(time >= start + 1e-9) & (time < start + 3e-9)] = np.array(word) * 1.8
+    return time, valid, bits
+
+
+def test_words_read_in_middle_of_valid():
+    words = [[1, 0, 1, 0, 1, 0, 1, 0, 1], [0, 1, 1, 0, 0, 1, 1, 0, 0]]
+    time, valid, bits = _waveform(words)
+    found = words_from_waveform(time, valid, bits, 0.9)
+    assert found.tolist() == words
+
+
+def test_words_skip_an_open_pulse():
+    time, valid, bits = _waveform([[1] * 9])
+    valid[-5:] = 1.8
+    assert len(words_from_waveform(time, valid, bits, 0.9)) == 1
+
+
+def test_words_fail_on_garbled_records():
+    time, valid, bits = _waveform([[1] * 9])
+    with pytest.raises(MeasurementError):
+        words_from_waveform(time, valid, bits[:, :8], 0.9)
+    bad = bits.copy()
+    bad[3, 2] = np.nan
+    with pytest.raises(MeasurementError):
+        words_from_waveform(time, valid, bad, 0.9)
+    with pytest.raises(MeasurementError):
+        words_from_waveform(time[::-1], valid, bits, 0.9)
+
+
+def test_worst_error_in_both_orders():
+    assert worst_error([10, 7], [9, 10]) == (3.0, 1)
+    assert worst_error([7, 10], [10, 9]) == (3.0, 0)
+    with pytest.raises(MeasurementError):
+        worst_error([], [])
+
+
+def test_first_good_conversion():
+    assert first_good([5, 2, 0, 1], 3) == 2
+    assert first_good([0, 4, 0], 3) == 3
+    assert first_good([1, 2], 3) == 1
+    assert first_good([5, 5], 3) == 3
+    with pytest.raises(MeasurementError):
+        first_good([], 3)
