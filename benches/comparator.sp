@@ -12,11 +12,11 @@ vcmsource cmsource 0 pwl(0 0 20n {vcm})
 rcm cmsource vcm 10
 ibias vdd ibias pwl(0 0 20n 10u)
 
-* +1 mV, then -1 mV, then a ramp from -20 mV to +20 mV over 200 decisions
+* +1 mV, then -1 mV, then a ramp from -50 mV to +50 mV over 400 decisions
 vinputp sourcep 0 pwl(0 {vcm + 0.5m} {12*T} {vcm + 0.5m} {12*T + edge} {vcm - 0.5m}
-+ {24*T} {vcm - 0.5m} {24*T + edge} {vcm - 10m} {224*T} {vcm + 10m})
++ {24*T} {vcm - 0.5m} {24*T + edge} {vcm - 25m} {424*T} {vcm + 25m})
 vinputn sourcen 0 pwl(0 {vcm - 0.5m} {12*T} {vcm - 0.5m} {12*T + edge} {vcm + 0.5m}
-+ {24*T} {vcm + 0.5m} {24*T + edge} {vcm + 10m} {224*T} {vcm - 10m})
++ {24*T} {vcm + 0.5m} {24*T + edge} {vcm + 25m} {424*T} {vcm - 25m})
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
 
@@ -45,8 +45,8 @@ set num_threads=1
 save v(vdd) v(xcomparator.latchclk) v(xcomparator.latchp) v(xcomparator.latchn)
 + v(xcomparator.prep) v(xcomparator.pren) v(dp)
 
-* fast mode: 226 periods of 8.333 ns
-tran 10p 1883.4n 0 50p uic
+* fast mode: 426 periods of 8.333 ns
+tran 10p 3550.1n 0 50p uic
 let half = vecmax(v(vdd)) / 2
 let spread = abs(v(xcomparator.latchp) - v(xcomparator.latchn))
 meas tran decidepositive trig v(xcomparator.latchclk) val=$&half rise=1 td=85n targ spread val=$&half rise=1 td=85n
@@ -61,7 +61,7 @@ echo "preamp_cm_fast_v = $&preamp_cm_fast_v"
 meas tran flip when v(dp) = $&half rise=1 td=200n
 let period = 8.333333e-9
 let flipedge = (floor(flip / period - 0.5) + 0.5) * period
-let offset_mv = -20 + 40 * (flipedge - 24 * period) / (200 * period)
+let offset_mv = -50 + 100 * (flipedge - 24 * period) / (400 * period)
 echo "offset_mv = $&offset_mv"
 
 * slow mode: 24 periods of 41.67 ns

@@ -1,13 +1,12 @@
 """Codes, code error, start-up and bootstrap stress of the dc_codes bench."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from conversion import MeasurementError, code8, estimate, first_good, read_weights, words_from_waveform, worst_error
-from records import read_wrdata
+from records import read_wrdata, run_post
 from stress import device_stress, mos_terminals
 
 LEVELS = [8, 248, 24, 232, 40, 216, 56, 200, 72, 184, 88, 168, 104, 152, 120, 136]
@@ -60,8 +59,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"dc_codes: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("dc_codes", main)

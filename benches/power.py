@@ -1,13 +1,12 @@
 """Converter power in fast and slow mode, and the codes around the mode change."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from conversion import MeasurementError, code8, estimate, read_weights, words_from_waveform
-from records import read_wrdata
+from records import read_wrdata, run_post
 from supply import average_power
 
 CONVERSIONS = 8
@@ -57,8 +56,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"power: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("power", main)

@@ -1,14 +1,13 @@
 """Figures of the radix bench, and the weight table that make weights commits."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from conversion import MeasurementError, read_weights
+from conversion import read_weights
 from ladder_weights import radices, redundancy_margins, step_weights
-from records import read_wrdata
+from records import read_wrdata, run_post
 
 EDGES = [180e-9 + 40e-9 * k for k in range(9)]
 RANGE_START = 160e-9
@@ -45,8 +44,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"radix: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("radix", main)

@@ -1,5 +1,6 @@
 """Reading what an ngspice deck wrote with wrdata."""
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -33,3 +34,12 @@ def read_wrdata(path, names):
     for index, name in enumerate(names):
         columns[name] = table[:, 2 * index + 1]
     return columns
+
+
+def run_post(name, main):
+    """Run a post script's main, turning a bad record into a non-zero exit."""
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

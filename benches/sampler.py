@@ -1,13 +1,12 @@
 """SFDR of the sampler bench from the held differential top-plate voltage."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from conversion import MeasurementError
-from records import read_wrdata
+from records import read_wrdata, run_post
 from spectrum import sample_at, sfdr_db, sndr_db
 
 SAMPLES = 100
@@ -39,8 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"sampler: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("sampler", main)

@@ -56,6 +56,7 @@ Xdrivep9_n platep9 b9 vrefn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.
 Xdrivep9_p platep9 b9 vrefp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * P-side shunt units
+* Cs = 2 units: the 200 fF shunt keeps kT/C at 0.15 mV and the top plate near 430 fF
 Xshuntp1a topp platep1 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xshuntp1b topp platep1 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xshuntp2a nodep2 platep2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
@@ -76,6 +77,8 @@ Xshuntp9a nodep9 platep9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xshuntp9b nodep9 platep9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 
 * P-side series units
+* Cc = 5 units in sections 1 to 6 for a radix near 1.89 with the plate estimates,
+* 4 units in sections 7 and 8, which are binary with the termination
 Xseriesp1a topp nodep2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp1b topp nodep2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp1c topp nodep2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
@@ -164,6 +167,7 @@ Xdriven9_n platen9 bitbar9 vrefn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 
 Xdriven9_p platen9 bitbar9 vrefp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * N-side shunt units
+* Cs = 2 units: the 200 fF shunt keeps kT/C at 0.15 mV and the top plate near 430 fF
 Xshuntn1a topn platen1 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xshuntn1b topn platen1 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xshuntn2a noden2 platen2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
@@ -184,6 +188,8 @@ Xshuntn9a noden9 platen9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xshuntn9b noden9 platen9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 
 * N-side series units
+* Cc = 5 units in sections 1 to 6 for a radix near 1.89 with the plate estimates,
+* 4 units in sections 7 and 8, which are binary with the termination
 Xseriesn1a topn noden2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn1b topn noden2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn1c topn noden2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93

@@ -4,25 +4,35 @@
 .subckt latch inp inn clk outp outn vdd vss
 
 * clock inverter
+* The 0.42 um PMOS slows the rising clkbar edge on purpose, because a fast edge
+* coupled through the head's gate and pushed head and the high output about
+* 0.1 V above vdd at each reset.
 Xclockn clkbar clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xclockp clkbar clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * input stage
+* 1 um foot limits the current, so the input stage integrates a little longer
+* at the preamp's high output common mode
 Xfoot foot clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2/0.15 inputs: about 1.4 fF on each preamp output in reset
 Xinputp firstp inp foot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xinputn firstn inn foot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.5 um precharge: resets in well under the 4 ns low phase
 Xprechargep firstp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xprechargen firstn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output stage
+* 2 um head, no wider than the cross-coupled NMOS: with a 4 um head the losing
+* output rose to 0.85 V at tt before the pair pulled it back, now about 0.72 V
 Xhead head clkbar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcrossp outp outn head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcrossn outn outp head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xkeepp outp outn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xkeepn outn outp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* release switches
 * The side whose input stage node falls first is released first, so firstp
-* (pulled down by inp) holds outp.
+* (pulled down by inp) holds outp. 1 um holds both outputs low in reset.
 Xreleasep outp firstp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xreleasen outn firstn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

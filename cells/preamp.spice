@@ -6,7 +6,7 @@
 * hold delay
 * Switch gates are break before make: connect rises only once hold and holdlate
 * are both low, and park rises only once both are high.
-* 0.42/0.25 and 0.84/0.25: long enough channels for a few hundred ps of dead time
+* 0.42/0.25 and 0.84/0.25: 100 to 300 ps of dead time across corners
 Xdelay1n delay1 hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xdelay1p delay1 hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xdelay2n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -34,9 +34,9 @@ Xparkn park parkbar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 Xparkp park parkbar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * input gates
-* LVT transmission gates, because standard-Vt gates barely conduct at mid-rail
-* at ss_cold. 2 um: about 2 fF on each top plate while held, and a gate pole
-* near 0.8 GHz at ss_cold (3.6 GHz at tt).
+* LVT transmission gates, because a 1.71 V supply leaves little overdrive at
+* mid-rail at ss_cold. 2 um: about 2 fF on each top plate while held, and a
+* gate pole near 0.75 GHz at ss_cold (3.5 GHz at tt).
 Xgatepn inp connect gatep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xgatepp inp connectbar gatep vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xgatenn inn connect gaten vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -96,7 +96,7 @@ Xtail4d tail biasfast vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 
 * drains opened, so the tail keeps its headroom.
 Xmodebarn modebar mode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xmodebarp modebar mode vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* 1/0.15 pass: recharges the 12 fast gates within a few ns of a mode change
+* 1/0.15 pass: the tail is back within 1% about 25 ns after a change to fast mode
 Xmodepass ibias mode biasfast vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmodeoff biasfast modebar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

@@ -1,0 +1,101 @@
+# Design failures
+
+Each failure met while designing the first cut, with what was seen, why, and
+what was done. All runs were schematic simulations.
+
+## Sampler
+
+**Boost capacitor drained at turn-off.** At tt the boost node fell from 3.0 V
+to 1.5 V at turn-off, `base` went to -0.18 V and the `base` device saw 2.0 V
+gate to drain. A 3 um `connect` PMOS stayed on while the pull-down discharged
+the switch gate, so the pull-down drained the capacitor as well, while `reset`
+pulled `base` down at the same moment. `connect` was narrowed to 1 um, so the
+pull-down wins at once and `enable` flips to the boost node. The gate still
+rises within about 0.3 ns.
+
+**Reset node swinging past the rails.** A deliberately slow `reset` pull-up
+(0.42/0.8 PMOS, meant to keep `base` up longer) let `reset` swing to -0.37 V
+and +2.1 V through Miller coupling from `track`, and its PMOS saw 2.19 V drain
+to source for 110 ps. The inverter went back to 1/0.15, which the fix above
+made sufficient.
+
+**Start-up stress.** In the first cut, the first sample after the supply ramp
+(plate at 0 V, input stepping to 1.3 V) gave the switch 2.04 V gate to source
+for 85 ps at tt. That is under 0.2 ns and was seen before the `connect` fix.
+Only the steady 1.3 V start-up case was rerun after the fix (ff_hot, ss_cold),
+and it stayed within the limit.
+
+**Boost capacitor empty in benches that start tracking.** The droop bench read
+a residue of -437 mV where +5 mV was expected. The switch gate sat at 1.38 V
+instead of vin + vdd, because `sample` was high from the supply ramp onwards
+and the boost capacitor only charges while holding. Every bench without the
+controller now holds for a while before it first samples. In the converter the
+controller's reset keeps `sample` high, so the first conversion after reset is
+taken with an empty boost capacitor and is wrong. The `startup` row counts
+this, and the first good code comes from the second conversion.
+
+## Ladder
+
+**Internal nodes past the rails.** The first radix bench saw internal nodes
+from -0.04 V to 1.84 V at tt. Codes near 1 1111 1111 are reached only by
+inputs beyond full scale, the middle nodes follow about 0.9 of the summed
+driver swing, and the bench also stepped seven or eight bits in one edge,
+where each driver's Cgd kicks its plate by about 50 mV at once. A scratch
+bench that walks codes as a conversion does keeps every node inside the rails
+for inputs within full scale, at every corner (0.12 to 1.68 V). Inputs more
+than about 155 LSB over zero still take the deepest N-side nodes to about
+1.80 V, above a 1.71 V supply, which forward-biases the reset gates' junctions.
+This is not fixed. The plan's reset to vcm is kept for now.
+
+**N-side plates kicked above vrefp.** `platen` reached 1.455 V against
+vrefp = 1.40 V when bits cleared, by Miller coupling as `bitbar` rises. The
+driver PMOS wells were moved from vrefp to vdd, so no drain junction
+forward-biases.
+
+**Slow reset at ss_cold.** One 8.33 ns reset cycle removes only about 5% of a
+node's offset from vcm at ss_cold, against about 35% at tt, because the
+minimum gates at 0.9 V sit near threshold on a 1.71 V supply at -40 C. The
+weights do not depend on the internal charge, and a linear model shows the
+node range widens by about 16 mV even with no reset at all. Not changed.
+
+## Preamplifier
+
+**Bandwidth 0.72 GHz instead of about 2 GHz.** Minimum 0.42 um input gates
+had too much resistance against the pair's gate capacitance, a pole at
+0.8 GHz at tt. The input gates are now 2 um LVT transmission gates, which
+cost about 2 fF on each top plate.
+
+**Tail at 146 to 151 uA instead of 160 uA at every corner.** The reference
+diode sat at 0.67 V while the tail sat at 0.15 to 0.22 V, and a longer L did
+not help. A 2/0.18 LVT replica gated by vcm now holds the reference drain at
+the tail voltage, and the tail is 159.8 to 160.7 uA at every corner. A 1 um
+replica sat 50 mV low because of its narrow-width threshold shift.
+
+**Tail headroom only 52 mV at ss_cold.** With 4/1 tail units Vdsat was too
+high. 4/0.5 units give 72 mV.
+
+**Bias still settling 90 ns after start-up, slow mode recovery too slow.** 8/1
+mirror units put about 1.2 pF of gate on the 10 uA bias. 4/0.5 units quarter
+the gate area, and slow-to-fast recovery is now 15 to 25 ns.
+
+**Noise 0.633 mV at ff_hot.** The output pole sat at 2.6 GHz at ff_hot and
+the input-gate transistors add their own noise. The output MIM went from
+2.4 um to 3 um square, which puts the pole at 2.0 GHz at ff_hot and the noise
+at 0.567 mV. That meets the specification's 0.6 mV but not the plan's
+0.47 mV target at ff_hot and ss_hot.
+
+**Hold dead time 0.5 to 0.8 ns.** The non-overlap inverters had L = 0.5 um,
+so the pair reached the plates about 1.1 ns after `hold` fell at ss. They are
+now L = 0.25 um, for a dead time of 99 to 293 ps.
+
+## Latch
+
+**Output at 1.98 V at ff_hot on every reset.** The fast rising edge of the
+latch's own inverted clock coupled through the head PMOS gate. The clock
+inverter's PMOS was cut to 0.42 um and the head from 4 um to 2 um. The peak is
+now 1.957 V for 20 ps, inside the 0.2 ns allowance.
+
+**Losing output rose to 0.85 V before falling back.** The head was too strong
+against the cross-coupled NMOS. Head and cross-coupled NMOS at 2 um each bring
+the bump to 0.61 to 0.79 V, and the SR latch's holding node dips only to
+1.75 V.
