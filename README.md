@@ -61,10 +61,9 @@ from the radix bench at tt.
 
 Every figure below comes from the schematic (the blocks on transistors, with
 junction areas and estimated wire and plate loads; nothing is drawn or
-extracted yet), from one whole `signoff run signoff/adc.toml` on 2026-12-19.
-The offset sigma is from `signoff sim signoff/adc.toml comparator --corner tt`
-on the same day, after its input ramp was widened. Worst means the worst of
-the corners that the row runs at.
+extracted yet), from one whole `signoff run signoff/adc.toml`, run by
+`.ci/run` in a clean clone on 2026-12-19 (12 minutes on 8 cores). Worst means
+the worst of the corners that the row runs at.
 
 | Row | Limit | Worst | Where | Other corners |
 |---|---|---|---|---|
@@ -86,7 +85,7 @@ Other figures of the same run, which no row bounds:
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | w1, and w2 + ... + w9 (LSB) | 143.5, 160.3 | 144.0, 161.4 | 143.9, 161.3 | 143.0, 159.0 |
-| Largest weight deviation from the nominal table (LSB) | 0.01 | 0.45 | 0.39 | 0.52 |
+| Largest weight deviation from the nominal table (LSB) | 0.00 | 0.46 | 0.40 | 0.51 |
 | Largest bootstrap device voltage held 0.2 ns (V) | 1.80 | 1.71 | 1.72 | 1.89 |
 | Preamplifier output common mode, fast and slow (V) | 1.48, 1.72 | 1.36, 1.62 | 1.33, 1.61 | 1.60, 1.82 |
 | Preamplifier gain, fast mode | 4.24 | 5.26 | 4.25 | 3.29 |
