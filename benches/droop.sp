@@ -63,8 +63,12 @@ meas tran platestop find plates at=583.3n
 let residue_mv = platestop * 1e3
 echo "residue_mv = $&residue_mv"
 * The first 10 ns after the code settles are left out; scale the slope over
-* the 323 ns window to the 375 ns from sampling to the last decision.
-let droop_mv = abs(platestop - platestart) * 1e3 * 375 / 323.3
+* the 323 ns window to the 375 ns from sampling to the last decision. The
+* residue must sit within 4 LSB of balance, or the samplers never tracked and
+* droop_mv stays undefined, which voids the run.
+if abs(residue_mv) < 25
+  let droop_mv = abs(platestop - platestart) * 1e3 * 375 / 323.3
+end
 echo "droop_mv = $&droop_mv"
 .endc
 

@@ -11,6 +11,7 @@ from supply import average_power
 
 CONVERSIONS = 8
 LEVEL = 88
+LIMIT_LSB = 3
 SUPPLIES = [("vdd", "i_vdd"), ("vrefp", "i_vrefp"), ("vrefn", "i_vrefn"), ("vcm", "i_vcm")]
 
 
@@ -47,6 +48,12 @@ def main():
         raise MeasurementError("words and conversions do not line up")
     codes = code8(estimate(words, read_weights(Path("benches/nominal_weights.txt"))))
     first_slow = len(fast)
+
+    # power means nothing unless the converter was converting in both modes
+    settled = {"fast": codes[first_slow - 1], "slow": codes[-1]}
+    for mode, code in settled.items():
+        if abs(code - LEVEL) > LIMIT_LSB:
+            raise MeasurementError(f"last {mode} code is {code} for level {LEVEL}: the converter is not converting")
     print(f"power_fast_mw = {fast_power * 1e3:.4f}")
     print(f"power_slow_mw = {slow_power * 1e3:.4f}")
     print(f"first_code_after_change = {codes[first_slow]}")
