@@ -7,9 +7,11 @@ preamplifier current cut fourfold (pin `mode` low). Full scale is 1.6 Vppd,
 so one LSB is 6.25 mV, from a 1.71 to 1.89 V supply over -40 to 105 C.
 
 The DAC is a differential C-2C ladder of 100 fF MIM units. It is sized
-sub-binary, so nine decisions cover full scale with some redundancy, and the
-real weights of the bits are found by calibration rather than trusted from
-the sizing. A C-2C ladder keeps the input load at 2C and its area linear in
+sub-binary, so nine decisions cover full scale with some redundancy. The real
+weights of the bits are to be found by a foreground least-squares calibration
+rather than trusted from the sizing. That calibration belongs to the error
+model, which is not built yet, so every figure here uses one table of nominal
+weights. A C-2C ladder keeps the input load at 2C and its area linear in
 the number of bits, but the plate parasitics on its internal nodes move every
 radix. Handling that radix error is the point of this design.
 
@@ -21,41 +23,6 @@ radix. Handling that radix error is the point of this design.
                                   P and N C-2C arrays, 18 drivers, node reset        b1..b9, sample, rstl, cmpen
                                   vrefp vrefn vcm  <-----------------------------------------+
 ```
-
-| Block | File | Content |
-|---|---|---|
-| sampler | `cells/sampler.spice` | bootstrapped NMOS switch with a MIM boost capacitor, one a side |
-| ladder | `cells/ladder.spice` | two C-2C arrays of separate 100 fF units, inverter drivers to vrefp and vrefn, internal-node reset |
-| preamp | `cells/preamp.spice` | resistor-loaded LVT pair, tail mirrored from a 10 uA bench current, input hold gates |
-| latch | `cells/latch.spice` | double-tail latch |
-| comparator | `cells/comparator.spice` | preamp, latch, kit NOR2 SR latch and latch clock gate |
-| adc_core | `cells/adc_core.spice` | the blocks above with the `hold` delay and wire loads |
-| sar_ctrl | `rtl/sar_ctrl.sv` | twelve-cycle SAR controller, run in ngspice through d_cosim and Verilator |
-
-The core's ports, in the order of `.subckt adc_core`:
-
-| Port | Direction | Function |
-|---|---|---|
-| vinp, vinn | in | differential input, 0.90 V common mode, 0.50 to 1.30 V each at full scale |
-| vrefp, vrefn, vcm | in | references, 1.40 V, 0.40 V and 0.90 V, each from the bench through 10 Ohm |
-| ibias | in | 10 uA pushed into the preamplifier's bias mirror |
-| mode | in | high for 10 MS/s (160 uA preamplifier tail), low for 2 MS/s (40 uA) |
-| clk | in | conversion clock, twelve cycles a conversion |
-| cmpen | in | from the controller, high while the comparator decides (cycles 2 to 10) |
-| sample | in | from the controller, high while the samplers track (cycles 11, 0 and 1) |
-| rstl | in | from the controller, high while the ladder's internal nodes reset (cycle 0) |
-| b1 .. b9 | in | register bits from the controller, b1 first |
-| dp, dn | out | decision, held by the SR latch until the next one (dp high for v(topp) > v(topn)) |
-| vdd, vss | supply | 1.71 to 1.89 V |
-
-A conversion takes twelve clock cycles. The samplers track in cycles 11, 0
-and 1, the comparator decides on the falling edges of cycles 2 to 10, and the
-nine decisions d1..d9 appear on the controller's `data` output in cycle 11
-with `valid` high. With the weights w1..w9 in LSB, the input estimate is
-x = sum(dk wk) - w1 + w9/2, the 8-bit code is clip(floor(x) + 128, 0, 255),
-and the calibrated word is clip(round(4x) + 512, 0, 1023). The nominal
-weights are the table `benches/nominal_weights.txt`, written by `make weights`
-from the radix bench at tt.
 
 ## Results
 
@@ -114,6 +81,43 @@ make test       # unit tests of the measurement code, then signoff run on each c
 `.ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest) and
 runs `make test`. `make weights` rewrites the nominal weight table from the
 radix bench.
+
+## Design
+
+| Block | File | Content |
+|---|---|---|
+| sampler | `cells/sampler.spice` | bootstrapped NMOS switch with a MIM boost capacitor, one a side |
+| ladder | `cells/ladder.spice` | two C-2C arrays of separate 100 fF units, inverter drivers to vrefp and vrefn, internal-node reset |
+| preamp | `cells/preamp.spice` | resistor-loaded LVT pair, tail mirrored from a 10 uA bench current, input hold gates |
+| latch | `cells/latch.spice` | double-tail latch |
+| comparator | `cells/comparator.spice` | preamp, latch, kit NOR2 SR latch and latch clock gate |
+| adc_core | `cells/adc_core.spice` | the blocks above with the `hold` delay and wire loads |
+| sar_ctrl | `rtl/sar_ctrl.sv` | twelve-cycle SAR controller, run in ngspice through d_cosim and Verilator |
+
+The core's ports, in the order of `.subckt adc_core`:
+
+| Port | Direction | Function |
+|---|---|---|
+| vinp, vinn | in | differential input, 0.90 V common mode, 0.50 to 1.30 V each at full scale |
+| vrefp, vrefn, vcm | in | references, 1.40 V, 0.40 V and 0.90 V, each from the bench through 10 Ohm |
+| ibias | in | 10 uA pushed into the preamplifier's bias mirror |
+| mode | in | high for 10 MS/s (160 uA preamplifier tail), low for 2 MS/s (40 uA) |
+| clk | in | conversion clock, twelve cycles a conversion |
+| cmpen | in | from the controller, high while the comparator decides (cycles 2 to 10) |
+| sample | in | from the controller, high while the samplers track (cycles 11, 0 and 1) |
+| rstl | in | from the controller, high while the ladder's internal nodes reset (cycle 0) |
+| b1 .. b9 | in | register bits from the controller, b1 first |
+| dp, dn | out | decision, held by the SR latch until the next one (dp high for v(topp) > v(topn)) |
+| vdd, vss | supply | 1.71 to 1.89 V |
+
+A conversion takes twelve clock cycles. The samplers track in cycles 11, 0
+and 1, the comparator decides on the falling edges of cycles 2 to 10, and the
+nine decisions d1..d9 appear on the controller's `data` output in cycle 11
+with `valid` high. With the weights w1..w9 in LSB, the input estimate is
+x = sum(dk wk) - w1 + w9/2, the 8-bit code is clip(floor(x) + 128, 0, 255),
+and the calibrated word is clip(round(4x) + 512, 0, 1023). The nominal
+weights are the table `benches/nominal_weights.txt`, written by `make weights`
+from the radix bench at tt.
 
 ## Sign-off
 
