@@ -5,10 +5,20 @@ COSIM := build/cosim/sar_ctrl.so
 RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CHECKED := $(filter-out %.limits.toml,$(CONFIGS))
+RUNS := $(CHECKED:signoff/%.toml=signoff-%)
+REQUIREMENTS := requirements.txt
+PACKAGES := $(shell sed 's/[^A-Za-z0-9_].*//' $(REQUIREMENTS))
+CORES ?= $(shell nproc)
+LOGS ?= build/logs
 
-.PHONY: all convert weights test pytest signoff clean
+# The converter's configuration gets every core but one for each other
+# configuration. Those are short, or serial like the ladder's layout checks.
+MAIN := signoff/adc.toml
+MAIN_CORES := $(shell n=$$(( $(CORES) - $(words $(filter-out $(MAIN),$(CHECKED))) )); [ $$n -ge 1 ] || n=1; echo $$n)
 
-all: $(COSIM)
+.PHONY: all setup convert weights test pytest signoff $(RUNS) mismatch clean
+
+all: $(COSIM) layout
 
 # vlnggen names its library after the first .v source; ours are .sv, so it
 # writes a bare .so, which we rename.
@@ -21,23 +31,51 @@ $(COSIM): $(RTL)
 	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
-convert: $(COSIM)
+# The drawn ladder, as a .mag tree and a GDS under build/layout
+PYTHON_EXE ?= python3
+.PHONY: layout picture
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/ladder.tcl > build/layout/magic.log 2>&1 < /dev/null
+	test -f build/layout/mag/ladder.mag -a -f build/layout/ladder.gds || { cat build/layout/magic.log; exit 1; }
+
+picture: layout
+	$(PYTHON_EXE) layout/plot_ladder.py build/layout/ladder.gds doc/ladder_layout.png
+
+# Python packages, installed only when one is missing
+setup:
+	@$(PYTHON) -c "import importlib.util, sys; sys.exit(any(importlib.util.find_spec(name) is None for name in sys.argv[1:]))" $(PACKAGES) \
+		|| { echo "installing $(REQUIREMENTS)"; $(PYTHON) -m pip install --quiet -r $(REQUIREMENTS); }
+
+convert: setup all
 	signoff sim signoff/adc.toml dc_codes --corner tt
 
-weights: $(COSIM)
+weights: $(COSIM) layout
 	JABIRU_FIRST_TABLE=1 signoff sim signoff/adc.toml radix --corner tt
 	$(PYTHON) benches/write_weights.py build/signoff/adc.sim.radix/spec/radix/tt/weights.txt benches/nominal_weights.txt
 
-test: pytest signoff
+test: pytest
+	@$(MAKE) --no-print-directory signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(COSIM)
-	@for config in $(CHECKED); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+# Every configuration at once, each with its own log, printed whole when its run ends
+signoff:
+	@mkdir -p $(LOGS)
+	@$(MAKE) --no-print-directory --keep-going --jobs=$(words $(RUNS)) --output-sync=target $(RUNS)
+
+$(RUNS): signoff-%: setup all
+	@cores=$(if $(filter signoff/$*.toml,$(MAIN)),$(MAIN_CORES),1); \
+	signoff run -j $$cores signoff/$*.toml > $(LOGS)/$*.log 2>&1; status=$$?; \
+	echo "== signoff run -j $$cores signoff/$*.toml, exit $$status"; \
+	cat $(LOGS)/$*.log; \
+	exit $$status
+
+# Whole converter over mismatch samples at tt, outside CI
+mismatch: setup all
+	signoff run -j $(CORES) $(if $(OUT),--out $(OUT)) sweeps/mismatch.toml
 
 clean:
 	rm -rf build

@@ -64,6 +64,35 @@ def ideal_level_volts(code):
     return (np.asarray(code) - 127.5) * LSB_VOLTS
 
 
+def high_pulses(time, signal, threshold):
+    """Start and end times of every whole high pulse of a signal.
+
+    A pulse already high at the first point or still high at the last is not
+    whole and is left out.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or len(time) < 2 or signal.shape != time.shape:
+        raise MeasurementError("time and signal must be matching vectors")
+    if not (np.isfinite(time).all() and np.isfinite(signal).all()):
+        raise MeasurementError("waveform holds a non-finite value")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise")
+
+    high = signal > threshold
+    edges = np.diff(high.astype(int))
+    rises = np.flatnonzero(edges == 1) + 1
+    falls = np.flatnonzero(edges == -1) + 1
+    starts, ends = [], []
+    for rise in rises:
+        later = falls[falls > rise]
+        if not len(later):
+            break
+        starts.append(time[rise])
+        ends.append(time[later[0]])
+    return np.array(starts), np.array(ends)
+
+
 def words_from_waveform(time, valid, bits, threshold):
     """Decision words read in the middle of every high pulse of 'valid'.
 
@@ -71,29 +100,14 @@ def words_from_waveform(time, valid, bits, threshold):
     end of the record is not a word.
     """
     time = np.asarray(time, dtype=float)
-    valid = np.asarray(valid, dtype=float)
     bits = np.asarray(bits, dtype=float)
-    if time.ndim != 1 or len(time) < 2 or valid.shape != time.shape:
-        raise MeasurementError("time and valid must be matching vectors")
     if bits.shape != (len(time), BITS):
         raise MeasurementError(f"bits must have {BITS} columns, one row per time point")
-    if not (np.isfinite(valid).all() and np.isfinite(bits).all()):
+    if not np.isfinite(bits).all():
         raise MeasurementError("waveform holds a non-finite value")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError("time must rise")
-
-    high = valid > threshold
-    edges = np.diff(high.astype(int))
-    starts = np.flatnonzero(edges == 1) + 1
-    ends = np.flatnonzero(edges == -1) + 1
-    if high[0]:
-        ends = ends[1:] if len(ends) else ends
+    starts, ends = high_pulses(time, valid, threshold)
     words = []
-    for start in starts:
-        later = ends[ends > start]
-        if not len(later):
-            break
-        middle = 0.5 * (time[start] + time[later[0]])
+    for middle in 0.5 * (starts + ends):
         row = [np.interp(middle, time, bits[:, k]) > threshold for k in range(BITS)]
         words.append(np.array(row, dtype=int))
     return np.array(words, dtype=int).reshape(-1, BITS)
@@ -122,3 +136,20 @@ def first_good(errors, limit):
         if np.all(errors[index:] <= limit):
             return index + 1
     return len(errors) + 1
+
+
+def overrange_error(code, end, level):
+    """Code error of a conversion whose input lies past one end of the range.
+
+    end is that end's code (0 or 255) and level the input in code units,
+    (Vd / LSB) + 127.5. The end code is right and has no error; any other code
+    is wrong by its whole distance from the input.
+    """
+    if end not in (0, 255):
+        raise MeasurementError(f"an over-range code must be 0 or 255, not {end}")
+    level = float(level)
+    if not math.isfinite(level):
+        raise MeasurementError("over-range input is not a number")
+    if (end == 255 and level <= 255.5) or (end == 0 and level >= -0.5):
+        raise MeasurementError(f"input at {level:.1f} LSB does not lie past code {end}")
+    return 0.0 if int(code) == end else abs(level - int(code))

@@ -1,11 +1,12 @@
-"""Codes, code error, start-up and bootstrap stress of the dc_codes bench."""
+"""Codes, code error, over-range, start-up, ladder node range and bootstrap stress of the dc_codes bench."""
 
 import os
 from pathlib import Path
 
 import numpy as np
 
-from conversion import MeasurementError, code8, estimate, first_good, read_weights, words_from_waveform, worst_error
+from conversion import (LSB_VOLTS, MeasurementError, code8, estimate, first_good, high_pulses, overrange_error,
+                        read_weights, words_from_waveform, worst_error)
 from records import read_wrdata, run_post
 from stress import device_stress, mos_terminals
 
@@ -15,13 +16,58 @@ LIMIT_LSB = 3
 STRESS_TIME = 0.2e-9
 SAMPLER_NODES = ["gate", "boost", "base", "enable", "track", "reset", "hold"]
 SIDES = {"p": ("vinp", "topp"), "n": ("vinn", "topn")}
+LADDER_NODES = [f"node{side}{k}" for side in "pn" for k in range(2, 10)]
+
+# rail conversion just before a level: its name and its code
+RAILS = {24: ("high", 255), 232: ("low", 0)}
 
 
 def record_names():
     names = ["valid"] + [f"d{k}" for k in range(1, 10)] + ["vdd", "sample"]
     for side, (source, top) in SIDES.items():
         names += [source, top] + [f"{side}.{node}" for node in SAMPLER_NODES]
-    return names
+    return names + LADDER_NODES
+
+
+def conversion_plan():
+    """Every conversion of the record in order, as (kind, code): start-up, level, or a rail's name."""
+    plan = [("startup", LEVELS[0])] * (STARTUP - 1)
+    for level in LEVELS:
+        if level in RAILS:
+            plan.append(RAILS[level])
+        plan.append(("level", level))
+    return plan
+
+
+def node_range(time, nodes, start, stop):
+    """Lowest and highest voltage of a set of nodes from start to stop, each with its node's name."""
+    time = np.asarray(time, dtype=float)
+    if not nodes:
+        raise MeasurementError("no nodes")
+    if not start < stop:
+        raise MeasurementError(f"empty window from {start:g} s to {stop:g} s")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasurementError(f"fewer than two points from {start:g} s to {stop:g} s")
+    lowest, highest = None, None
+    for name, values in nodes.items():
+        values = np.asarray(values, dtype=float)
+        if values.shape != time.shape:
+            raise MeasurementError(f"node {name} does not match the time axis")
+        if not np.isfinite(values[inside]).all():
+            raise MeasurementError(f"node {name} holds a non-finite value")
+        low, high = values[inside].min(), values[inside].max()
+        if lowest is None or low < lowest[0]:
+            lowest = (float(low), name)
+        if highest is None or high > highest[0]:
+            highest = (float(high), name)
+    return lowest[0], lowest[1], highest[0], highest[1]
+
+
+def print_range(label, time, nodes, start, stop):
+    low, low_node, high, high_node = node_range(time, nodes, start, stop)
+    print(f"ladder nodes {label}: lowest {low:.3f} V on {low_node}, highest {high:.3f} V on {high_node}")
+    return low, high
 
 
 def main():
@@ -31,22 +77,51 @@ def main():
     bits = np.column_stack([record[f"d{k}"] for k in range(1, 10)])
     threshold = 0.5 * record["vdd"].max()
     words = words_from_waveform(time, record["valid"], bits, threshold)
-    plan = [LEVELS[0]] * (STARTUP - 1) + LEVELS
+    starts, ends = high_pulses(time, record["valid"], threshold)
+    plan = conversion_plan()
     if len(words) != len(plan):
         raise MeasurementError(f"{len(words)} conversions in the record, expected {len(plan)}")
 
     weights = read_weights(Path("benches/nominal_weights.txt"))
     codes = code8(estimate(words, weights))
-    errors = np.abs(codes - np.array(plan))
+    expected = np.array([code for _, code in plan])
+    startup = first_good(np.abs(codes - expected)[:STARTUP], LIMIT_LSB)
 
-    startup = first_good(errors[:STARTUP], LIMIT_LSB)
-    worst, where = worst_error(codes[STARTUP - 1:], np.array(LEVELS))
-    for level, code in zip(LEVELS, codes[STARTUP - 1:]):
-        print(f"code_c{level:03d} = {code}")
+    levels = [index for index, (kind, _) in enumerate(plan) if kind == "level"]
+    worst, where = worst_error(codes[levels], expected[levels])
+    for index in levels:
+        print(f"code_c{expected[index]:03d} = {codes[index]}")
+
+    # Rails: the input is read halfway through the conversion, well after the step
+    rail_errors = []
+    windows = {}
+    for index, (kind, end) in enumerate(plan):
+        if kind not in ("high", "low"):
+            continue
+        middle = 0.5 * (starts[index - 1] + starts[index])
+        volts = np.interp(middle, time, record["vinp"]) - np.interp(middle, time, record["vinn"])
+        error = overrange_error(codes[index], end, volts / LSB_VOLTS + 127.5)
+        rail_errors.append(error)
+        windows[kind] = (starts[index - 1], ends[index + 1])
+        print(f"code_overrange_{kind} = {codes[index]}")
+        print(f"over-range {kind}: input {volts:.3f} V differential, code {codes[index]}, error {error:g} LSB")
+
     print(f"start-up codes: {' '.join(str(code) for code in codes[:STARTUP])}")
-    print(f"worst_level = {LEVELS[where]}")
-    print(f"code_error_lsb = {worst:g}")
+    print(f"worst_level = {expected[levels][where]}")
+    print(f"code_error_lsb = {max([worst] + rail_errors):g}")
     print(f"startup_conversions = {startup}")
+
+    # Ladder nodes from the first conversion's tracking on, then from the step
+    # into each rail to the next level's word
+    nodes = {name: record[name] for name in LADDER_NODES}
+    first = starts[0] - (starts[1] - starts[0])
+    low, high = print_range("over the conversions", time, nodes, first, ends[-1])
+    print(f"ladder_node_min_v = {low:.4f}")
+    print(f"ladder_node_max_v = {high:.4f}")
+    for kind, (start, stop) in windows.items():
+        low, high = print_range(f"around the {kind} rail", time, nodes, start, stop)
+        print(f"overrange_{kind}_node_min_v = {low:.4f}")
+        print(f"overrange_{kind}_node_max_v = {high:.4f}")
 
     devices = mos_terminals(Path("cells/sampler.spice"), "sampler")
     for side, (source, top) in SIDES.items():

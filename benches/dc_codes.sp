@@ -1,4 +1,4 @@
-dc_codes: 16 DC levels at 10 MS/s through the whole converter
+dc_codes: 16 DC levels and two rail inputs at 10 MS/s through the whole converter
 
 .param T = 8.333333n
 .param edge = 100p
@@ -17,41 +17,51 @@ rcm cmsource vcm 10
 ibias vdd ibias pwl(0 0 100n 10u)
 
 * input levels through 50 Ohm, alternating ends of the range
+* Rail conversions, vinp at the supply and vinn at 0 V and then the reverse,
+* come just before levels 24 and 232. These are the nearest the other end of
+* the range that the order has left, so recovery asks the most there: the
+* sampler makes the largest step of the bench (about 2.45 V differential) in one
+* track phase, and the ladder nodes that the rail code pushed past the supply
+* get one reset cycle.
 vinputp sourcep 0 pwl(
 + 0 {vcm+lvl(8)}
 + {71*T} {vcm+lvl(8)} {71*T+edge} {vcm+lvl(248)}
-+ {83*T} {vcm+lvl(248)} {83*T+edge} {vcm+lvl(24)}
-+ {95*T} {vcm+lvl(24)} {95*T+edge} {vcm+lvl(232)}
-+ {107*T} {vcm+lvl(232)} {107*T+edge} {vcm+lvl(40)}
-+ {119*T} {vcm+lvl(40)} {119*T+edge} {vcm+lvl(216)}
-+ {131*T} {vcm+lvl(216)} {131*T+edge} {vcm+lvl(56)}
-+ {143*T} {vcm+lvl(56)} {143*T+edge} {vcm+lvl(200)}
-+ {155*T} {vcm+lvl(200)} {155*T+edge} {vcm+lvl(72)}
-+ {167*T} {vcm+lvl(72)} {167*T+edge} {vcm+lvl(184)}
-+ {179*T} {vcm+lvl(184)} {179*T+edge} {vcm+lvl(88)}
-+ {191*T} {vcm+lvl(88)} {191*T+edge} {vcm+lvl(168)}
-+ {203*T} {vcm+lvl(168)} {203*T+edge} {vcm+lvl(104)}
-+ {215*T} {vcm+lvl(104)} {215*T+edge} {vcm+lvl(152)}
-+ {227*T} {vcm+lvl(152)} {227*T+edge} {vcm+lvl(120)}
-+ {239*T} {vcm+lvl(120)} {239*T+edge} {vcm+lvl(136)}
++ {83*T} {vcm+lvl(248)} {83*T+edge} {vdd}
++ {95*T} {vdd} {95*T+edge} {vcm+lvl(24)}
++ {107*T} {vcm+lvl(24)} {107*T+edge} 0
++ {119*T} 0 {119*T+edge} {vcm+lvl(232)}
++ {131*T} {vcm+lvl(232)} {131*T+edge} {vcm+lvl(40)}
++ {143*T} {vcm+lvl(40)} {143*T+edge} {vcm+lvl(216)}
++ {155*T} {vcm+lvl(216)} {155*T+edge} {vcm+lvl(56)}
++ {167*T} {vcm+lvl(56)} {167*T+edge} {vcm+lvl(200)}
++ {179*T} {vcm+lvl(200)} {179*T+edge} {vcm+lvl(72)}
++ {191*T} {vcm+lvl(72)} {191*T+edge} {vcm+lvl(184)}
++ {203*T} {vcm+lvl(184)} {203*T+edge} {vcm+lvl(88)}
++ {215*T} {vcm+lvl(88)} {215*T+edge} {vcm+lvl(168)}
++ {227*T} {vcm+lvl(168)} {227*T+edge} {vcm+lvl(104)}
++ {239*T} {vcm+lvl(104)} {239*T+edge} {vcm+lvl(152)}
++ {251*T} {vcm+lvl(152)} {251*T+edge} {vcm+lvl(120)}
++ {263*T} {vcm+lvl(120)} {263*T+edge} {vcm+lvl(136)}
 + )
 vinputn sourcen 0 pwl(
 + 0 {vcm-lvl(8)}
 + {71*T} {vcm-lvl(8)} {71*T+edge} {vcm-lvl(248)}
-+ {83*T} {vcm-lvl(248)} {83*T+edge} {vcm-lvl(24)}
-+ {95*T} {vcm-lvl(24)} {95*T+edge} {vcm-lvl(232)}
-+ {107*T} {vcm-lvl(232)} {107*T+edge} {vcm-lvl(40)}
-+ {119*T} {vcm-lvl(40)} {119*T+edge} {vcm-lvl(216)}
-+ {131*T} {vcm-lvl(216)} {131*T+edge} {vcm-lvl(56)}
-+ {143*T} {vcm-lvl(56)} {143*T+edge} {vcm-lvl(200)}
-+ {155*T} {vcm-lvl(200)} {155*T+edge} {vcm-lvl(72)}
-+ {167*T} {vcm-lvl(72)} {167*T+edge} {vcm-lvl(184)}
-+ {179*T} {vcm-lvl(184)} {179*T+edge} {vcm-lvl(88)}
-+ {191*T} {vcm-lvl(88)} {191*T+edge} {vcm-lvl(168)}
-+ {203*T} {vcm-lvl(168)} {203*T+edge} {vcm-lvl(104)}
-+ {215*T} {vcm-lvl(104)} {215*T+edge} {vcm-lvl(152)}
-+ {227*T} {vcm-lvl(152)} {227*T+edge} {vcm-lvl(120)}
-+ {239*T} {vcm-lvl(120)} {239*T+edge} {vcm-lvl(136)}
++ {83*T} {vcm-lvl(248)} {83*T+edge} 0
++ {95*T} 0 {95*T+edge} {vcm-lvl(24)}
++ {107*T} {vcm-lvl(24)} {107*T+edge} {vdd}
++ {119*T} {vdd} {119*T+edge} {vcm-lvl(232)}
++ {131*T} {vcm-lvl(232)} {131*T+edge} {vcm-lvl(40)}
++ {143*T} {vcm-lvl(40)} {143*T+edge} {vcm-lvl(216)}
++ {155*T} {vcm-lvl(216)} {155*T+edge} {vcm-lvl(56)}
++ {167*T} {vcm-lvl(56)} {167*T+edge} {vcm-lvl(200)}
++ {179*T} {vcm-lvl(200)} {179*T+edge} {vcm-lvl(72)}
++ {191*T} {vcm-lvl(72)} {191*T+edge} {vcm-lvl(184)}
++ {203*T} {vcm-lvl(184)} {203*T+edge} {vcm-lvl(88)}
++ {215*T} {vcm-lvl(88)} {215*T+edge} {vcm-lvl(168)}
++ {227*T} {vcm-lvl(168)} {227*T+edge} {vcm-lvl(104)}
++ {239*T} {vcm-lvl(104)} {239*T+edge} {vcm-lvl(152)}
++ {251*T} {vcm-lvl(152)} {251*T+edge} {vcm-lvl(120)}
++ {263*T} {vcm-lvl(120)} {263*T+edge} {vcm-lvl(136)}
 + )
 rsourcep sourcep vinp 50
 rsourcen sourcen vinn 50
@@ -81,8 +91,12 @@ save v(valid) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(vdd)
 + v(vinn) v(xcore.topn) v(xcore.xsamplen.gate) v(xcore.xsamplen.boost) v(xcore.xsamplen.base)
 + v(xcore.xsamplen.enable) v(xcore.xsamplen.track) v(xcore.xsamplen.reset) v(xcore.xsamplen.hold)
 + v(sample) v(xcore.hold)
-* 253 clock periods
-tran 20p 2108.4n 0 250p uic
++ v(xcore.xladder.nodep2) v(xcore.xladder.nodep3) v(xcore.xladder.nodep4) v(xcore.xladder.nodep5)
++ v(xcore.xladder.nodep6) v(xcore.xladder.nodep7) v(xcore.xladder.nodep8) v(xcore.xladder.nodep9)
++ v(xcore.xladder.noden2) v(xcore.xladder.noden3) v(xcore.xladder.noden4) v(xcore.xladder.noden5)
++ v(xcore.xladder.noden6) v(xcore.xladder.noden7) v(xcore.xladder.noden8) v(xcore.xladder.noden9)
+* 277 clock periods
+tran 20p 2308.4n 0 250p uic
 let half = vecmax(v(vdd)) / 2
 meas tran samplefall when v(sample) = $&half fall = 1
 meas tran holdfall when v(xcore.hold) = $&half fall = 1
@@ -93,6 +107,10 @@ wrdata dc_codes.txt v(valid) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d
 + v(xcore.xsamplep.enable) v(xcore.xsamplep.track) v(xcore.xsamplep.reset) v(xcore.xsamplep.hold)
 + v(vinn) v(xcore.topn) v(xcore.xsamplen.gate) v(xcore.xsamplen.boost) v(xcore.xsamplen.base)
 + v(xcore.xsamplen.enable) v(xcore.xsamplen.track) v(xcore.xsamplen.reset) v(xcore.xsamplen.hold)
++ v(xcore.xladder.nodep2) v(xcore.xladder.nodep3) v(xcore.xladder.nodep4) v(xcore.xladder.nodep5)
++ v(xcore.xladder.nodep6) v(xcore.xladder.nodep7) v(xcore.xladder.nodep8) v(xcore.xladder.nodep9)
++ v(xcore.xladder.noden2) v(xcore.xladder.noden3) v(xcore.xladder.noden4) v(xcore.xladder.noden5)
++ v(xcore.xladder.noden6) v(xcore.xladder.noden7) v(xcore.xladder.noden8) v(xcore.xladder.noden9)
 .endc
 
 .include cells/adc_core.spice

@@ -4,7 +4,8 @@
 
 * Every MOS is one finger of width W: ad = as = 0.29 W, pd = ps = 2 W + 0.58.
 * MIM units are 6.93 x 6.93 um (100 fF at tt). Pin c0 is the capm (met4) plate,
-* c1 the met3 plate, which carries the plate parasitic.
+* c1 the met3 plate, which carries the plate parasitic. Plate and wiring
+* capacitance comes from the extracted layout (layout/ladder.tcl).
 
 * N-side bit inversion
 * 1/0.15 and 2/0.15: one driver pair's gates (about 30 fF) of load
@@ -56,9 +57,12 @@ Xdrivep9_n platep9 b9 vrefn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.
 Xdrivep9_p platep9 b9 vrefp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * P-side shunt units
-* Cs = 2 units: the 200 fF shunt keeps kT/C at 0.15 mV and the top plate near 430 fF
+* Cs = 2 units: the 200 fF shunt keeps kT/C at 0.15 mV and the top plate near 430 fF.
+* Section 1 adds a 2 x 2 um trim (about 9.5 fF), which lifts w1 by some 2% so that
+* an over-range input still reads code 0 with the nominal weights.
 Xshuntp1a topp platep1 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xshuntp1b topp platep1 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xshuntp1t topp platep1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xshuntp2a nodep2 platep2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xshuntp2b nodep2 platep2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xshuntp3a nodep3 platep3 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
@@ -77,38 +81,46 @@ Xshuntp9a nodep9 platep9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xshuntp9b nodep9 platep9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 
 * P-side series units
-* Cc = 5 units in sections 1 to 6 for a radix near 1.89 with the plate estimates,
-* 4 units in sections 7 and 8, which are binary with the termination
+* Cc = 6 units in sections 1 to 6. The drawn array puts about 0.8 unit of
+* plate, track and coupling capacitance on every node, which took 5 units to a
+* radix of 2.05; 6 units bring it back near 1.94.
+* 4 units in sections 7 and 8, binary with the termination before parasitics
 Xseriesp1a topp nodep2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp1b topp nodep2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp1c topp nodep2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp1d topp nodep2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp1e topp nodep2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xseriesp1f topp nodep2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp2a nodep2 nodep3 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp2b nodep2 nodep3 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp2c nodep2 nodep3 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp2d nodep2 nodep3 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp2e nodep2 nodep3 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xseriesp2f nodep2 nodep3 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp3a nodep3 nodep4 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp3b nodep3 nodep4 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp3c nodep3 nodep4 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp3d nodep3 nodep4 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp3e nodep3 nodep4 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xseriesp3f nodep3 nodep4 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp4a nodep4 nodep5 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp4b nodep4 nodep5 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp4c nodep4 nodep5 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp4d nodep4 nodep5 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp4e nodep4 nodep5 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xseriesp4f nodep4 nodep5 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp5a nodep5 nodep6 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp5b nodep5 nodep6 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp5c nodep5 nodep6 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp5d nodep5 nodep6 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp5e nodep5 nodep6 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xseriesp5f nodep5 nodep6 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp6a nodep6 nodep7 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp6b nodep6 nodep7 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp6c nodep6 nodep7 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp6d nodep6 nodep7 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp6e nodep6 nodep7 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xseriesp6f nodep6 nodep7 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp7a nodep7 nodep8 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp7b nodep7 nodep8 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp7c nodep7 nodep8 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
@@ -170,6 +182,7 @@ Xdriven9_p platen9 bitbar9 vrefp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48
 * Cs = 2 units: the 200 fF shunt keeps kT/C at 0.15 mV and the top plate near 430 fF
 Xshuntn1a topn platen1 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xshuntn1b topn platen1 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xshuntn1t topn platen1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xshuntn2a noden2 platen2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xshuntn2b noden2 platen2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xshuntn3a noden3 platen3 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
@@ -188,38 +201,42 @@ Xshuntn9a noden9 platen9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xshuntn9b noden9 platen9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 
 * N-side series units
-* Cc = 5 units in sections 1 to 6 for a radix near 1.89 with the plate estimates,
-* 4 units in sections 7 and 8, which are binary with the termination
 Xseriesn1a topn noden2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn1b topn noden2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn1c topn noden2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn1d topn noden2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn1e topn noden2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xseriesn1f topn noden2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn2a noden2 noden3 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn2b noden2 noden3 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn2c noden2 noden3 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn2d noden2 noden3 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn2e noden2 noden3 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xseriesn2f noden2 noden3 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn3a noden3 noden4 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn3b noden3 noden4 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn3c noden3 noden4 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn3d noden3 noden4 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn3e noden3 noden4 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xseriesn3f noden3 noden4 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn4a noden4 noden5 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn4b noden4 noden5 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn4c noden4 noden5 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn4d noden4 noden5 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn4e noden4 noden5 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xseriesn4f noden4 noden5 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn5a noden5 noden6 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn5b noden5 noden6 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn5c noden5 noden6 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn5d noden5 noden6 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn5e noden5 noden6 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xseriesn5f noden5 noden6 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn6a noden6 noden7 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn6b noden6 noden7 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn6c noden6 noden7 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn6d noden6 noden7 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn6e noden6 noden7 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xseriesn6f noden6 noden7 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn7a noden7 noden8 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn7b noden7 noden8 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn7c noden7 noden8 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
@@ -251,50 +268,5 @@ Xresetn8_n noden8 rstl vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 Xresetn8_p noden8 resetbar vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xresetn9_n noden9 rstl vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xresetn9_p noden9 resetbar vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* Plate parasitic estimates
-* met3 plates of the series units below each node at 1.8 fF a unit, plus 0.5 fF wire
-Cnodep2 nodep2 vss 9.5f
-Cnodep3 nodep3 vss 9.5f
-Cnodep4 nodep4 vss 9.5f
-Cnodep5 nodep5 vss 9.5f
-Cnodep6 nodep6 vss 9.5f
-Cnodep7 nodep7 vss 9.5f
-Cnodep8 nodep8 vss 7.7f
-Cnodep9 nodep9 vss 7.7f
-Cnoden2 noden2 vss 9.5f
-Cnoden3 noden3 vss 9.5f
-Cnoden4 noden4 vss 9.5f
-Cnoden5 noden5 vss 9.5f
-Cnoden6 noden6 vss 9.5f
-Cnoden7 noden7 vss 9.5f
-Cnoden8 noden8 vss 7.7f
-Cnoden9 noden9 vss 7.7f
-
-* Driver output estimates
-* two met3 shunt plates at 1.8 fF each, plus 1.5 fF wire
-Cplatep1 platep1 vss 5.1f
-Cplatep2 platep2 vss 5.1f
-Cplatep3 platep3 vss 5.1f
-Cplatep4 platep4 vss 5.1f
-Cplatep5 platep5 vss 5.1f
-Cplatep6 platep6 vss 5.1f
-Cplatep7 platep7 vss 5.1f
-Cplatep8 platep8 vss 5.1f
-Cplatep9 platep9 vss 5.1f
-Cplaten1 platen1 vss 5.1f
-Cplaten2 platen2 vss 5.1f
-Cplaten3 platen3 vss 5.1f
-Cplaten4 platen4 vss 5.1f
-Cplaten5 platen5 vss 5.1f
-Cplaten6 platen6 vss 5.1f
-Cplaten7 platen7 vss 5.1f
-Cplaten8 platen8 vss 5.1f
-Cplaten9 platen9 vss 5.1f
-
-* Top-plate wire estimates
-* 2 fF of met4 route to the sampler and preamplifier
-Cwiretopp topp vss 2f
-Cwiretopn topn vss 2f
 
 .ends ladder

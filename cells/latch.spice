@@ -14,27 +14,31 @@ Xclockp clkbar clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 * 1 um foot limits the current, so the input stage integrates a little longer
 * at the preamp's high output common mode
 Xfoot foot clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 2/0.15 inputs: about 1.4 fF on each preamp output in reset
-Xinputp firstp inp foot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xinputn firstn inn foot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 6/0.2 inputs: four times the gate area of 2/0.15, which halves their
+* threshold mismatch
+Xinputp firstp inp foot vss sky130_fd_pr__nfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xinputn firstn inn foot vss sky130_fd_pr__nfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 0.5 um precharge: resets in well under the 4 ns low phase
 Xprechargep firstp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xprechargen firstn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output stage
 * 2 um head, no wider than the cross-coupled NMOS: with a 4 um head the losing
-* output rose to 0.85 V at tt before the pair pulled it back, now about 0.72 V
+* output rose to 0.85 V at tt before the pair pulled it back, now about 0.6 V
 Xhead head clkbar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrossp outp outn head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrossn outn outp head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 6/0.2 cross-coupled PMOS: their threshold mismatch was the largest part of
+* the offset at 2/0.15. L = 0.3 halved the regeneration speed, 0.2 does not.
+Xcrossp outp outn head vdd sky130_fd_pr__pfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xcrossn outn outp head vdd sky130_fd_pr__pfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xkeepp outp outn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xkeepn outn outp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * release switches
 * The side whose input stage node falls first is released first, so firstp
-* (pulled down by inp) holds outp. 1 um holds both outputs low in reset.
-Xreleasep outp firstp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xreleasen outn firstn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* (pulled down by inp) holds outp. 2/0.3 holds both outputs low in reset, with
+* half the threshold mismatch of 1/0.15.
+Xreleasep outp firstp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xreleasen outn firstn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads: 1 fF on each input stage node, 2 fF on each output
 Cwirefirstp firstp vss 1f

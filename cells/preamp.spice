@@ -35,12 +35,12 @@ Xparkp park parkbar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.
 
 * input gates
 * LVT transmission gates, because a 1.71 V supply leaves little overdrive at
-* mid-rail at ss_cold. 2 um: about 2 fF on each top plate while held, and a
-* gate pole near 0.75 GHz at ss_cold (3.5 GHz at tt).
-Xgatepn inp connect gatep vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xgatepp inp connectbar gatep vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xgatenn inn connect gaten vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xgatenp inn connectbar gaten vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mid-rail at ss_cold. 4 um keeps the gate pole above the output pole at
+* ss_cold with the 18/0.36 pair, at about 4 fF on each top plate while held.
+Xgatepn inp connect gatep vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xgatepp inp connectbar gatep vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xgatenn inn connect gaten vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xgatenp inn connectbar gaten vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * park switches to vcm
 * smallest LVT gates, with the whole sampling phase to settle
@@ -50,26 +50,29 @@ Xparknn vcm park gaten vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as
 Xparknp vcm parkbar gaten vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * input pair
-* 8/0.18: gm near 1.2 mS at 80 uA a side, tail node 0.15 V at ss_cold
-Xpairp outn gatep tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xpairn outp gaten tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 18/0.36: 6.5 um2 a device for 2.1 mV of threshold sigma, gm 1.4 mS at 80 uA
+* a side and tail node 0.2 V at ss_cold
+Xpairp outn gatep tail vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.36 ad=5.22 as=5.22 pd=36.58 ps=36.58
+Xpairn outp gaten tail vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.36 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * loads
-* 1.41/16.2: about 4 kOhm, output common mode 1.33 V at ss_hot
+* 1.41/16.2: about 4 kOhm, output common mode 1.32 V at its lowest (ff with
+* high passives, 1.71 V, 105 C)
 Xloadp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=16.2
 Xloadn vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=16.2
 
 * output bandwidth
-* 3x3 um MIM (16 to 20 fF) with the latch input and the pair's own drain sets
-* the output pole at 2.0 GHz at ff_hot, which bounds the noise bandwidth.
-Xbandp outp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Xbandn outn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* 2x2 um MIM (about 10 fF) with the latch input and the pair's own drain puts
+* the bandwidth at 1.4 GHz at ff_hot, which bounds the noise bandwidth.
+Xbandp outp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+Xbandn outn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * bias reference, 10 uA
 * The replica holds the reference unit's drain at the tail voltage, so the
 * mirror units all see the same Vds and the tail is 16 times ibias at every
-* corner. A 1 um replica sat 50 mV low from its narrow-width threshold.
-Xreplica ibias vcm mirror vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* corner. It runs at the pair's current density. A 1 um replica sat 50 mV low
+* from its narrow-width threshold.
+Xreplica ibias vcm mirror vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=0.36 ad=0.65 as=0.65 pd=5.08 ps=5.08
 * 4/0.5 units: Vdsat 0.08 V at ss_cold, small gate area for a fast mode change
 Xreference mirror ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

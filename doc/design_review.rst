@@ -103,3 +103,98 @@ preamplifier settling, slow-to-fast bias recovery within one conversion, the
 weak internal-node reset at ss_cold, switch and reset leakage at ff_hot,
 bootstrap charge-up in the first hold phase, the choice of corners against
 each row, and CI time.
+
+Review of the first cut
+-----------------------
+
+The first cut, as built and signed off on the schematic, was reviewed again
+before the ladder was drawn. Two rows (the ladder fault once the ladder is
+extracted, and CI time) were also found by the second-round review of the
+remaining plan. The runs named in the last column cover each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Preamplifier noise from .noise was 0.55 mV at ff_hot, 8% under the
+       specification's 0.6 mV, with no margin left for the drawn ladder or
+       the corners between the locked ones.
+     - medium
+     - The input pair went to 18/0.36 and the output MIM to 2 x 2 um,
+       which puts the .noise estimate at 0.28 to 0.45 mV over the locked
+       corners and at most 0.48 mV over the crossed ones.
+     - ``preamp_noise`` at every locked corner (row ``preamp_noise_fast``)
+       and at every crossed corner (``signoff/crossed.toml``).
+   * - The untrimmed comparator offset was 9.9 mV sigma, so a part at
+       3 sigma reads about 5 LSB off, beyond the 3 LSB of the DC rows.
+     - medium
+     - A breakdown with one device mismatched at a time (see
+       ``doc/failures.md``) put almost all of it on the input pair and the
+       latch's 2/0.15 devices. The pair went to 18/0.36, the latch inputs
+       and cross-coupled PMOS to 6/0.2 and its release switches to 2/0.3,
+       with no added current: 4.6 mV sigma over 16 samples at tt.
+     - ``comparator`` over 16 mismatch samples (stretch row ``offset``), and
+       ``make mismatch``, which runs ``dc_codes`` at tt over 8 mismatch
+       samples of the whole converter.
+   * - The redundancy margin of 0.129 LSB rested on plate parasitics that were
+       only estimated (9.5 fF a node). More plate capacitance raises the
+       radix of the binary sections and eats the margin.
+     - medium
+     - The ladder is drawn and extracted, and every converter bench now
+       simulates the extracted ladder. The drawn array puts far more capacitance on each
+       node than the estimate, so sections 1 to 6 went from 5 to 6 series
+       units and section 1 got a small shunt trim for range. The least
+       margin on the extracted ladder is 0.110 LSB (bit 7, ss corners).
+     - ``radix`` in ``signoff/adc.toml`` (rows ``redundancy`` and
+       ``redundancy_mismatch``) and in ``signoff/ladder.toml`` (row
+       ``redundancy_extracted``), both on the extracted ladder.
+   * - Over-range inputs had never been run. Inputs more than about 155 LSB
+       beyond zero drive the deepest internal nodes past the supply, and the
+       internal-node reset removes only about 5% of a node's error per cycle
+       at ss_cold, so recovery after an over-range sample was unknown.
+     - medium
+     - ``dc_codes`` takes two conversions with the inputs at the rails, each
+       just before one of the 16 levels. The over-range codes must read 255
+       and 0, the following levels must read within 3 LSB, and the
+       internal-node range is printed. The internal nodes reach about 0.1 V beyond the
+       supply during a rail conversion and the converter recovers.
+     - ``dc_codes`` at every corner (rows ``dc_codes_typical`` and
+       ``dc_codes``).
+   * - The d_cosim register delay of 400 ps stands in for a controller
+       whose clock-to-output is not known yet.
+     - low
+     - None yet. The delay is to be tied to the routed controller's slowest
+       clock-to-output at the slow corner once the controller goes through
+       the flow.
+     - Not covered yet; listed with the flow rows in ``signoff/pending``.
+   * - CI time was dominated by the 400-decision offset ramp of the 16
+       comparator samples (37 CPU minutes), and with the drawn ladder's
+       configuration run after the converter's, the projected CI time was
+       about 33 minutes against 30.
+     - medium
+     - The offset is found by a short search. ``make test`` runs the
+       configurations in ``signoff/`` at the same time, so the serial DRC,
+       LVS and extraction of the ladder fill idle cores.
+     - The CI time named in the README.
+   * - Once the converter benches simulate the extracted ladder, the
+       schematic-only fault ``ladder_section7_unit`` no longer reaches any
+       simulation, so the faults check fails. A layout fault aimed at a
+       simulated row can probe only nets labelled in the top cell.
+     - high
+     - The section 7 slip is planted in both views, the schematic and
+       ``layout/ladder.tcl``, with a build step that redraws, and stays aimed
+       at ``redundancy``. A purely layout slip is aimed at ``lvs`` in
+       ``signoff/ladder.toml``. Every port and the 16 internal nodes are
+       labelled in the ladder's top cell.
+     - The faults check of ``signoff/adc.toml`` and of
+       ``signoff/ladder.toml``.
+   * - On a fresh machine the README's two commands did not install the
+       Python packages that the benches import.
+     - low
+     - ``make convert`` and ``make test`` install the packages of
+       ``requirements.txt`` when they are missing.
+     - ``.ci/run`` on a clean clone with an empty HOME.

@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conversion import (MeasurementError, code8, code10, estimate, first_good, read_weights,
-                        words_from_waveform, worst_error)
+from conversion import (MeasurementError, code8, code10, estimate, first_good, high_pulses, overrange_error,
+                        read_weights, words_from_waveform, worst_error)
 
 CASES = Path(__file__).parent / "cases"
 BINARY = np.array([128, 64, 32, 16, 8, 4, 2, 1, 0.5])
@@ -104,3 +104,33 @@ def test_first_good_conversion():
     assert first_good([5, 5], 3) == 3
     with pytest.raises(MeasurementError):
         first_good([], 3)
+
+
+def test_pulses_whole_only():
+    time = np.arange(0, 10.0, 1.0)
+    signal = np.array([1, 1, 0, 1, 1, 0, 0, 1, 0, 1], dtype=float)
+    starts, ends = high_pulses(time, signal, 0.5)
+    assert starts.tolist() == [3.0, 7.0]
+    assert ends.tolist() == [5.0, 8.0]
+    with pytest.raises(MeasurementError):
+        high_pulses(time, signal[:5], 0.5)
+    with pytest.raises(MeasurementError):
+        high_pulses(time[::-1], signal, 0.5)
+
+
+@pytest.mark.parametrize("code,end,level,error", [
+    (255, 255, 415.5, 0.0),
+    (254, 255, 415.5, 161.5),
+    (0, 255, 415.5, 415.5),
+    (0, 0, -160.5, 0.0),
+    (1, 0, -160.5, 161.5),
+    (255, 0, -160.5, 415.5),
+])
+def test_overrange_error(code, end, level, error):
+    assert overrange_error(code, end, level) == pytest.approx(error)
+
+
+@pytest.mark.parametrize("end,level", [(128, 415.5), (255, 200.0), (0, 10.0), (255, float("nan"))])
+def test_overrange_error_rejects_a_bad_case(end, level):
+    with pytest.raises(MeasurementError):
+        overrange_error(end, end, level)

@@ -1,7 +1,8 @@
 # Design failures
 
-Each failure met while designing the first cut, with what was seen, why, and
-what was done. All runs were schematic simulations.
+Each failure met while designing the converter, with what was seen, why, and
+what was done. The runs were schematic simulations unless a note says that
+the extracted ladder was in them.
 
 ## Sampler
 
@@ -99,3 +100,49 @@ now 1.957 V for 20 ps, inside the 0.2 ns allowance.
 against the cross-coupled NMOS. Head and cross-coupled NMOS at 2 um each bring
 the bump to 0.61 to 0.79 V, and the SR latch's holding node dips only to
 1.75 V.
+
+## Offset and margins
+
+**Offset sigma 9.9 mV at tt.** The first cut's comparator offset was about
+1.6 LSB sigma. Each device's mismatch was applied alone, at +1 sigma of its
+threshold (and of body and head for the resistors), and the offset found by a
+16-step search at tt. Figures are input-referred, root-sum-square within each
+group:
+
+| Source | First cut (mV) | Now (mV) |
+|---|---|---|
+| Preamplifier input pair | 6.21 | 3.00 |
+| Preamplifier loads (res_high_po) | 0.46 | 0.49 |
+| Preamplifier input gates | 0.01 | 0.02 |
+| Park gates, hold logic, delay chain | under 0.002 | under 0.002 |
+| Tail, mirror, replica, mode switches | under 0.002 | not rerun |
+| Latch input pair | 3.75 | 1.27 |
+| Latch cross-coupled PMOS | 5.01 | 2.58 |
+| Latch release switches | 1.51 | 0.41 |
+| Latch keep NMOS | 0.46 | 0.04 |
+| Latch precharge, foot, head, clock | 0.05 | under 0.01 |
+| Root-sum-square | 8.96 | 4.21 |
+
+Almost all of it was threshold mismatch of the 8/0.18 pair and of the latch's
+2/0.15 devices, whose offset the preamplifier's gain of about 4 divides only a
+little. The pair went to 18/0.36, the latch inputs and cross-coupled PMOS to
+6/0.2 and the release switches to 2/0.3, with no added current. Sixteen
+mismatch samples of the comparator bench at tt now give 4.63 mV sigma. MIM
+mismatch was not part of the breakdown.
+
+**Gate pole at 0.2 to 0.28 GHz at ss_cold.** The larger pair's gate and
+Miller capacitance sat behind the 2 um input gates. 4 um gates bring the
+preamplifier bandwidth back to 0.51 GHz at ss_cold, for about 4 fF more on
+each held top plate (scaled from the device sizes, not measured).
+
+**Output common mode 10 mV low at ss_hot with the wider pair.** The 2/0.18
+replica in the bias reference no longer ran at the pair's current density, so
+the tail current rose. The replica is now 2.25/0.36.
+
+**Decision time doubled with L = 0.3 cross-coupled PMOS.** Longer devices
+halved the regeneration speed (1.15 ns at ss_cold). At 6/0.2 the decision at
+1 mV takes 0.56 ns at ss_cold.
+
+**Comparator bench stimulus out of order in fast mode.** The hold and enable
+sources had non-increasing PWL times, which ngspice only warned about. They
+were fixed; the decision times at tt did not move.
