@@ -16,7 +16,7 @@ LOGS ?= build/logs
 MAIN := signoff/adc.toml
 MAIN_CORES := $(shell n=$$(( $(CORES) - $(words $(filter-out $(MAIN),$(CHECKED))) )); [ $$n -ge 1 ] || n=1; echo $$n)
 
-.PHONY: all setup convert weights test pytest signoff $(RUNS) mismatch clean
+.PHONY: all setup convert weights test pytest signoff $(RUNS) mismatch crossed clean
 
 all: $(COSIM) layout
 
@@ -76,6 +76,10 @@ $(RUNS): signoff-%: setup all
 # Whole converter over mismatch samples at tt, outside CI
 mismatch: setup all
 	signoff run -j $(CORES) $(if $(OUT),--out $(OUT)) sweeps/mismatch.toml
+
+# Sampler and the short benches at the crossed corners, outside CI
+crossed: setup all
+	signoff run -j $(CORES) $(if $(OUT),--out $(OUT)) sweeps/crossed_long.toml
 
 clean:
 	rm -rf build

@@ -146,3 +146,59 @@ halved the regeneration speed (1.15 ns at ss_cold). At 6/0.2 the decision at
 **Comparator bench stimulus out of order in fast mode.** The hold and enable
 sources had non-increasing PWL times, which ngspice only warned about. They
 were fixed; the decision times at tt did not move.
+
+## Drawn ladder
+
+These runs simulate the ladder extracted from `layout/ladder.tcl`, capacitance
+only, with the other blocks as schematics.
+
+**Radix of 2.07 to 2.10, bits 1 to 4 without redundancy.** In the first
+drawing the P and N node tracks ran side by side along each row of about
+180 um. About 25 fF coupled P to N, which counts twice for the differential
+signal, and each node had about 33 fF to vss against the 9.5 fF estimate. The
+least margin was -14.9 LSB at ff_hot. Each node track now runs beside its own
+section's plate track, so that coupling adds to the shunt. Inside the array
+the N tracks are met2 and the P tracks met4, and the drivers were reordered so
+that the reset gates' node tracks are short. P to N coupling fell to about
+6 fF. Sections 1 to 6 went from 5 to 6 series units to bring the radix back
+near 1.94.
+
+**Over-range codes 253 and 7.** The parasitics shrank the range to
+w1 = 120.7 LSB and w2 + .. + w9 = 124.9 LSB, so a rail input could not reach
+the end codes and `code_error_lsb` read 167.5 LSB at tt. The layout fix above
+raised the range, and a 2 x 2 um MIM trim on each section-1 shunt moved w1 to
+130.2 LSB. Both rail conversions now read 255 and 0 at every corner.
+
+**Droop bench void.** Its fixed code 1 1101 0000 matched the first cut's
+weights, so with the drawn ladder the plates sat 113 mV from balance and the
+measurement failed. The code is now 1 1111 0100.
+
+**DC gain moves with the MIM corner.** The weights in LSB follow the ratio of
+MIM to everything else on the nodes. Each internal node carries about 80 fF
+that is not MIM (about 22 fF to vss, of which 13.5 fF are the met3 plates of
+its series units, 25 fF from its tracks to its own plate and 17 fF to the
+other side), against a 200 fF shunt, where the plan allowed 6% of the shunt.
+Metal does not follow the MIM corner, so w2 + .. + w9 moves by +3% at the ss
+corners (MIM high) and -3% at ff_hot (MIM low), against +-1.3% for w1. With the
+one nominal table from tt, level 248 reads 245 at ss_cold and ss_hot and 251
+at ff_hot, so `dc_codes` is met at exactly its 3 LSB at those three corners.
+Spreading the tracks within the present channels (node to plate gap from
+0.3 to 1.4 um) cut the track coupling from 35 to 23 fF but moved the corner
+error by less than 1 LSB and lowered w1 under 128 LSB, so it was not kept.
+Capm.11 (met3 at least 1.34 um from an unrelated MIM) pins the track landings
+inside each channel. @FLOORPLAN@
+
+**Range under the plan's budget.** The plan asks for at least 134 LSB on each
+side at every corner. The drawn ladder gives w1 = 128.9 to 131.5 LSB and
+w2 + .. + w9 = 129.8 to 137.5 LSB, so full scale (128 LSB a side) is covered at
+every corner with 1 to 3.5 LSB to spare instead of 6.
+
+## Over-range
+
+**Internal nodes past the supply.** With the inputs at the rails the P-side
+code 1 1111 1111 drives the deepest nodes about 0.1 V above the supply and
+down to -0.05 V, which forward-biases the reset gates' junctions for a few
+nanoseconds. The converter recovers: the level after each rail conversion
+reads within the row at every corner (dc_codes). The low rail stays inside,
+because its code 0 0000 0000 differs from the sample state only in b1. The
+reset to vcm is kept.
