@@ -28,7 +28,7 @@ xpreamp topp topn prep pren ibias mode hold vcm vdd 0 preamp
 xlatch prep pren 0 latchp latchn vdd 0 latch
 
 * The boost capacitors charge in a hold phase first, and sampling ends at
-* 5T. The code this input converts to, 1 1111 0100, goes on at the start of
+* 5T. The code this input converts to, 1 1110 0001, goes on at the start of
 * cycle 3 and stays, so the plates sit near balance while the inputs stay at
 * full scale, as at the end of a real conversion.
 vsample samplesource 0 pwl(0 0 {2*T} 0 {2*T + edge} {vdd} {5*T} {vdd} {5*T + edge} 0)
@@ -41,12 +41,12 @@ xrstlbuffer rstlsource 0 0 vddbench vddbench rstl sky130_fd_sc_hd__buf_2
 xb1buffer vddbench 0 0 vddbench vddbench b1 sky130_fd_sc_hd__buf_2
 xb2buffer codesource 0 0 vddbench vddbench b2 sky130_fd_sc_hd__buf_2
 xb3buffer codesource 0 0 vddbench vddbench b3 sky130_fd_sc_hd__buf_2
-xb5buffer codesource 0 0 vddbench vddbench b5 sky130_fd_sc_hd__buf_2
 xb4buffer codesource 0 0 vddbench vddbench b4 sky130_fd_sc_hd__buf_2
-xb7buffer codesource 0 0 vddbench vddbench b7 sky130_fd_sc_hd__buf_2
+xb5buffer 0 0 0 vddbench vddbench b5 sky130_fd_sc_hd__buf_2
 xb6buffer 0 0 0 vddbench vddbench b6 sky130_fd_sc_hd__buf_2
+xb7buffer 0 0 0 vddbench vddbench b7 sky130_fd_sc_hd__buf_2
 xb8buffer 0 0 0 vddbench vddbench b8 sky130_fd_sc_hd__buf_2
-xb9buffer 0 0 0 vddbench vddbench b9 sky130_fd_sc_hd__buf_2
+xb9buffer codesource 0 0 vddbench vddbench b9 sky130_fd_sc_hd__buf_2
 xmodebuffer 0 0 0 vddbench vddbench mode sky130_fd_sc_hd__buf_1
 csample sample 0 6f
 chold hold 0 4f

@@ -81,10 +81,9 @@ Xshuntp9a nodep9 platep9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xshuntp9b nodep9 platep9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 
 * P-side series units
-* Cc = 6 units in sections 1 to 6. The drawn array puts about 0.8 unit of
-* plate, track and coupling capacitance on every node, which took 5 units to a
-* radix of 2.05; 6 units bring it back near 1.94.
-* 4 units in sections 7 and 8, binary with the termination before parasitics
+* Cc = 6 units in every section. Each node carries about 0.45 unit of plate
+* and wiring capacitance besides the MIM, which sets the radix near 1.86.
+* Sections 7 and 8 take 6 as well: with 4, bit 7 outweighed bits 8 and 9 plus 1 LSB.
 Xseriesp1a topp nodep2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp1b topp nodep2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp1c topp nodep2 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
@@ -125,16 +124,23 @@ Xseriesp7a nodep7 nodep8 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp7b nodep7 nodep8 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp7c nodep7 nodep8 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp7d nodep7 nodep8 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xseriesp7e nodep7 nodep8 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xseriesp7f nodep7 nodep8 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp8a nodep8 nodep9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp8b nodep8 nodep9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp8c nodep8 nodep9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesp8d nodep8 nodep9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xseriesp8e nodep8 nodep9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xseriesp8f nodep8 nodep9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 
 * P-side termination
-* Its met3 plate sits on vcm, a quiet reference carrying no switching current,
-* so the unit holds no voltage after reset and the P and N currents cancel.
+* Its met3 plates sit on vcm, a quiet reference carrying no switching current,
+* so the units hold no voltage after reset and the P and N currents cancel.
+* 4 units: with 2, bit 9 grew past 0.9 LSB and left no redundancy below it.
 Xterminationpa nodep9 vcm sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xterminationpb nodep9 vcm sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xterminationpc nodep9 vcm sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xterminationpd nodep9 vcm sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 
 * P-side node reset
 * 0.42/0.15: minimum gates. The weights do not depend on the charge of the
@@ -241,15 +247,21 @@ Xseriesn7a noden7 noden8 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn7b noden7 noden8 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn7c noden7 noden8 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn7d noden7 noden8 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xseriesn7e noden7 noden8 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xseriesn7f noden7 noden8 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn8a noden8 noden9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn8b noden8 noden9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn8c noden8 noden9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn8d noden8 noden9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xseriesn8e noden8 noden9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xseriesn8f noden8 noden9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 
 * N-side termination
 * Its met3 plate sits on vcm, a quiet reference carrying no switching current,
 Xterminationna noden9 vcm sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xterminationnb noden9 vcm sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xterminationnc noden9 vcm sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+Xterminationnd noden9 vcm sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 
 * N-side node reset
 Xresetn2_n noden2 rstl vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

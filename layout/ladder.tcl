@@ -7,34 +7,6 @@ file delete {*}[glob -nocomplain *.mag] ../ladder.gds
 drc off
 snap internal
 
-# Unit map, one line per section from the top plates down, 17 slots a line.
-# Slot 8 is a dummy column, and the P and N units of each kind in a line
-# share a centroid. h: shunt, s: series, t: termination, --: dummy,
-# xx: the section-1 shunt trims.
-set unitmap {
-    1 {sN sP hN hP sN hP hN sP xx sP sN sP sN sP sN sP sN}
-    2 {sN sP hN hP sN hP hN sP -- sP sN sP sN sP sN sP sN}
-    3 {sN sP hN hP sN hP hN sP -- sP sN sP sN sP sN sP sN}
-    4 {sN sP hN hP sN hP hN sP -- sP sN sP sN sP sN sP sN}
-    5 {sN sP hN hP sN hP hN sP -- sP sN sP sN sP sN sP sN}
-    6 {sN sP hN hP sN hP hN sP -- sP sN sP sN sP sN sP sN}
-    7 {-- -- sP sN sP hN hP sN -- sN hP hN sP sN sP -- --}
-    8 {-- -- sP sN sP hN hP sN -- sN hP hN sP sN sP -- --}
-    9 {-- -- -- -- tP tN hP hN -- hN hP tN tP -- -- -- --}
-}
-set nslots 17
-set middle 8
-
-# Pitches
-set slotpitch 10.0
-set rowpitch 15.0
-proc xslot {s} { return [expr {$s * $::slotpitch}] }
-# The top dummy row stands 3 um further off, clear of the topp track
-proc yrow {k} {
-    if {$k == 0} { return 3.0 }
-    return [expr {-$k * $::rowpitch}]
-}
-
 # Drawing helpers, in um
 proc rect {layer x1 y1 x2 y2} {
     lassign [lsort -real [list $x1 $x2]] x1 x2
@@ -60,6 +32,20 @@ proc pin {name layer x y index} {
     if {$index > 0} { port make $index }
 }
 
+# Series units a side per section, and termination units a side. Every
+# section is a cluster of four columns, N P P N, so that P and N share a
+# centroid. Its top row holds the two shunts a side, the rows below the series
+# units (section 9: the terminations), two a row on each side. Same-node met3
+# plates are merged, so no track runs through a cluster.
+# 6 series units in every section hold the radix near 1.86 against about
+# 0.45 unit of wiring a node; 4 terminations keep bit 9 under 0.9 LSB.
+set series {1 6 2 6 3 6 4 6 5 6 6 6 7 6 8 6}
+set terminations 4
+# Pitches: the kit wants 1.2 um between MIM bottom plates (capm.2b)
+set columns_x {0.0 10.0 20.0 30.0}
+set sides {n p p n}
+set unitpitch 8.6
+
 # Generated devices
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 6.93 l 6.93]
 set trim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2 l 2]
@@ -73,172 +59,183 @@ foreach w {0.42 1 2 4} {
 load ladder
 box 0 0 0 0
 
-# Channel tracks between the rows. Above row k, from the bottom: node k N,
-# plate k N, plate k P, node k P; row 1 takes the top plates. Each node runs
-# beside its own section's plate, so their coupling adds to the shunt and
-# moves with the DAC instead of loading it. Inside the array the N tracks are
-# met2 and the P tracks met4, because P to N coupling counts twice for the
-# differential signal and tracks on one layer couple across the channel.
+# Unit cell, offsets from its centre: met3 plate half sizes, the top plate
+# strap (met4) column and the met3 tab column
+set half 4.395
+set halfy 3.665
+set strap -1.0
+set tab 2.5
+
+# Vertical plan, from the top dummy row (centre 0) down. Above cluster k a
+# channel holds, from the top, node N, plate N, plate P and node P (all
+# met2); channel 1 also holds the section-1 shunt trims. Landings and
+# trims keep 1.2 um from any MIM plate of another net (capm.2b, capm.2b_a).
+set trimy [expr {-$halfy - 1.3 - 1.2}]
+set edge [expr {$trimy - 1.8}]
+set offsets {noden 1.0 platen 2.2 platep 3.4 nodep 4.6}
+for {set k 1} {$k <= 9} {incr k} {
+    set channel($k) $edge
+    set ctop [expr {$edge - 6.2}]
+    set count($k) [expr {$k == 9 ? $terminations : [dict get $series $k]}]
+    set nrows [expr {1 + ($count($k) + 1) / 2}]
+    set rows($k) {}
+    for {set r 0} {$r < $nrows} {incr r} {
+        lappend rows($k) [expr {$ctop - $halfy - $r * $unitpitch}]
+    }
+    set edge [expr {[lindex $rows($k) end] - $halfy}]
+}
+set vcmy [expr {$edge - 1.0}]
+set bottomy [expr {$edge - 2.6 - $halfy}]
+
 proc track_y {net} {
-    if {[regexp {^node([pn])([0-9]+)$} $net -> side k]} {
-        return [expr {[yrow $k] + ($side eq "n" ? 6.0 : 9.9)}]
+    if {$net eq "vcm"} { return $::vcmy }
+    if {[regexp {^(node|plate)([pn])([0-9]+)$} $net -> kind side k]} {
+        return [expr {$::channel($k) - [dict get $::offsets $kind$side]}]
     }
     if {[regexp {^top([pn])$} $net -> side]} {
-        return [expr {[yrow 1] + ($side eq "n" ? 6.0 : 9.9)}]
+        return [expr {$::channel(1) - [dict get $::offsets node$side]}]
     }
-    if {[regexp {^plate([pn])([0-9]+)$} $net -> side k]} {
-        return [expr {[yrow $k] + ($side eq "n" ? 6.8 : 9.1)}]
-    }
-    if {$net eq "vcm"} { return [expr {[yrow 10] + 6.0}] }
     error "no track for $net"
-}
-proc on_met2 {net} { return [regexp {^(noden|platen|topn)} $net] }
-proc landing {net x y} {
-    if {[on_met2 $net]} { via2 $x $y } else { via3 $x $y }
 }
 proc node_net {side k} {
     if {$k == 1} { return top$side }
     return node$side$k
 }
+# Driver slice k sits below channel k, clear of its tracks
+proc slice_y {k} { return [expr {$::channel($k) - 12.9}] }
 
-# Capacitor array
-set tracknets {}
-foreach {k row} $unitmap {
-    for {set s 0} {$s < $nslots} {incr s} {
-        set x [xslot $s]
-        set y [yrow $k]
-        set token [lindex $row $s]
-        if {$token eq "xx"} { continue }
-        place $unit unit_${k}_$s $x $y
-        if {$token eq "--"} { continue }
-        set kind [string index $token 0]
-        set side [string tolower [string index $token 1]]
+# Landings on a met2 track: from a met3 tab, or from a met4 strap
+proc land3 {x y} { via2 $x $y }
+proc land4 {x y} { via3 $x $y; via2 $x $y }
+
+# Track reach, for the channel tracks drawn later
+proc reach {net x} {
+    lappend ::reach_x($net) $x
+}
+
+# Capacitor clusters
+for {set k 1} {$k <= 9} {incr k} {
+    set ylist $rows($k)
+    set ytop [lindex $ylist 0]
+    set ybottom [lindex $ylist end]
+    foreach c {0 1 2 3} x $columns_x side $sides {
+        # An odd count leaves the last slot of columns 2 and 3 empty
+        set ylast $ybottom
+        if {$count($k) % 2 && $c >= 2} { set ylast [lindex $ylist end-1] }
+        set r 0
+        foreach y $ylist {
+            if {$y >= $ylast} { place $unit unit_${k}_${c}_$r $x $y }
+            incr r
+        }
         set upper [node_net $side $k]
-        switch $kind {
-            h { set lower plate$side$k }
-            s { set lower node$side[expr {$k + 1}] }
-            t { set lower vcm }
-        }
-        lappend tracknets $upper $lower
-
-        # c0 (capm, met4) up to its node through met3
+        # Top plates: one met4 strap down the column, up to the node track
         set ytrack [track_y $upper]
-        rect metal4 [expr {$x - 1.75}] [expr {$y + 3.0}] [expr {$x - 1.25}] [expr {$y + 5.35}]
-        via3 [expr {$x - 1.5}] [expr {$y + 5.1}]
-        rect metal3 [expr {$x - 1.75}] [expr {$y + 5.1}] [expr {$x - 1.25}] $ytrack
-        landing $upper [expr {$x - 1.5}] $ytrack
-
-        # c1 (met3 plate): a shunt up to its plate, the others down to the
-        # node below or vcm
-        set ytrack [track_y $lower]
-        if {$kind eq "h"} {
-            rect metal3 [expr {$x - 3.75}] [expr {$y + 3.665}] [expr {$x - 3.25}] $ytrack
-            landing $lower [expr {$x - 3.5}] $ytrack
-        } else {
-            rect metal3 [expr {$x + 3.0}] [expr {$y - 3.665}] [expr {$x + 3.5}] $ytrack
-            landing $lower [expr {$x + 3.25}] $ytrack
+        rect metal4 [expr {$x + $strap - 0.25}] [expr {$ybottom - 1.0}] [expr {$x + $strap + 0.25}] $ytrack
+        land4 [expr {$x + $strap}] $ytrack
+        reach $upper [expr {$x + $strap}]
+        # Shunt plate: a met3 tab up to the plate track
+        set ytrack [track_y plate$side$k]
+        rect metal3 [expr {$x + $tab - 0.25}] [expr {$ytop + $halfy - 0.2}] [expr {$x + $tab + 0.25}] $ytrack
+        land3 [expr {$x + $tab}] $ytrack
+        reach plate$side$k [expr {$x + $tab}]
+        # Series (or termination) plates: merged down the column, and a
+        # met3 tab from the bottom one to the next node track
+        set y1 [lindex $ylist 1]
+        rect metal3 [expr {$x - $half}] [expr {$ylast - $halfy}] [expr {$x + $half}] [expr {$y1 + $halfy}]
+        if {$k < 9} {
+            set lower node$side[expr {$k + 1}]
+            set ytrack [track_y $lower]
+            rect metal3 [expr {$x + $strap - 0.25}] [expr {$ylast - $halfy + 0.2}] [expr {$x + $strap + 0.25}] $ytrack
+            reach $lower [expr {$x + $strap}]
         }
     }
+    # The P columns share their shunt plates and their series plates
+    set x1 [expr {[lindex $columns_x 1] + $half - 0.2}]
+    set x2 [expr {[lindex $columns_x 2] - $half + 0.2}]
+    rect metal3 $x1 [expr {$ytop - $halfy}] $x2 [expr {$ytop + $halfy}]
+    rect metal3 $x1 [expr {$ybottom - $halfy}] $x2 [expr {[lindex $ylist 1] + $halfy}]
 }
 
-# Section-1 shunt trims in the middle slot of row 1, P above N, the N one
-# mirrored so that its top plate leaves on the right and its met3 plate on the left
-set x [xslot $middle]
-set y [yrow 1]
-place $trim trim_p $x [expr {$y + 2.0}]
-place $trim trim_n $x [expr {$y - 2.0}] h
+# Terminations: all their plates on vcm, one tab down to the vcm track
+set x [expr {[lindex $columns_x 1] + $tab}]
+rect metal3 [expr {[lindex $columns_x 0] + $half - 0.2}] [expr {[lindex $rows(9) end] - $halfy}] [expr {[lindex $columns_x 3] - $half + 0.2}] [expr {[lindex $rows(9) 1] + $halfy}]
+rect metal3 [expr {$x - 0.25}] [expr {[lindex $rows(9) end] - $halfy + 0.2}] [expr {$x + 0.25}] $vcmy
+land3 $x $vcmy
+reach vcm $x
 
-# P trim to topp and plate 1
-rect metal4 [expr {$x - 1.0}] [expr {$y + 1.5}] [expr {$x - 0.5}] [expr {$y + 4.85}]
-via3 [expr {$x - 0.75}] [expr {$y + 4.6}]
-rect metal3 [expr {$x - 1.0}] [expr {$y + 4.6}] [expr {$x - 0.5}] [track_y topp]
-landing topp [expr {$x - 0.75}] [track_y topp]
-rect metal3 [expr {$x + 1.0}] [expr {$y + 3.0}] [expr {$x + 1.5}] [track_y platep1]
-landing platep1 [expr {$x + 1.25}] [track_y platep1]
-
-# N trim, round the P trim on both sides
-rect metal4 [expr {$x + 1.0}] [expr {$y - 2.25}] [expr {$x + 3.75}] [expr {$y - 1.75}]
-via3 [expr {$x + 3.5}] [expr {$y - 2.0}]
-rect metal3 [expr {$x + 3.25}] [expr {$y - 2.0}] [expr {$x + 3.75}] [track_y topn]
-landing topn [expr {$x + 3.5}] [track_y topn]
-rect metal3 [expr {$x - 3.8}] [expr {$y - 2.25}] [expr {$x - 1.8}] [expr {$y - 1.75}]
-rect metal3 [expr {$x - 3.8}] [expr {$y - 2.25}] [expr {$x - 3.3}] [track_y platen1]
-landing platen1 [expr {$x - 3.55}] [track_y platen1]
-
-# Dummy ring, and the dummy column through the middle
-for {set k 0} {$k <= 10} {incr k} {
-    foreach s [list -1 $nslots] { place $unit unit_${k}_$s [xslot $s] [yrow $k] }
-    if {$k == 0 || $k == 10} {
-        for {set s 0} {$s < $nslots} {incr s} { place $unit unit_${k}_$s [xslot $s] [yrow $k] }
-    }
+# Section-1 shunt trims in channel 1, over the gaps right of columns 1 and 2
+foreach side {p n} c {1 2} {
+    set x [expr {[lindex $columns_x $c] + 5.0}]
+    place $trim trim_$side $x $trimy
+    set ytrack [track_y top$side]
+    rect metal4 [expr {$x - 0.98}] $trimy [expr {$x - 0.48}] $ytrack
+    land4 [expr {$x - 0.73}] $ytrack
+    reach top$side [expr {$x - 0.73}]
+    set ytrack [track_y plate${side}1]
+    rect metal3 [expr {$x + 0.75}] [expr {$trimy - 1.0}] [expr {$x + 1.25}] $ytrack
+    land3 [expr {$x + 1.0}] $ytrack
+    reach plate${side}1 [expr {$x + 1.0}]
 }
 
-# Dummies: both plates on vss. Their met3 plates join their dummy
-# neighbours, and the ring and the middle column are strapped in met3.
-proc is_dummy {k s} {
-    if {$k == 0 || $k == 10 || $s < 0 || $s >= $::nslots} { return 1 }
-    return [expr {[lindex [dict get $::unitmap $k] $s] eq "--"}]
+# Dummy ring: a column each side and a row above and below, both plates on
+# vss, the met3 plates joined into one ring
+set xleft [expr {[lindex $columns_x 0] - 10.0}]
+set xright [expr {[lindex $columns_x 3] + 10.0}]
+set dummies {}
+foreach y [list 0.0 $bottomy] {
+    for {set x $xleft} {$x <= $xright + 0.1} {set x [expr {$x + 10.0}]} { lappend dummies $x $y }
 }
-for {set k 0} {$k <= 10} {incr k} {
-    for {set s -1} {$s <= $nslots} {incr s} {
-        if {![is_dummy $k $s]} { continue }
-        set x [xslot $s]
-        set y [yrow $k]
-        rect metal4 [expr {$x + 2.4}] [expr {$y - 1.0}] [expr {$x + 3.95}] [expr {$y + 1.0}]
-        if {$s < $nslots && [is_dummy $k [expr {$s + 1}]]} {
-            rect metal3 [expr {$x + 4.0}] [expr {$y - 3.665}] [expr {[xslot [expr {$s + 1}]] - 4.0}] [expr {$y + 3.665}]
-        }
-    }
+for {set k 1} {$k <= 9} {incr k} {
+    foreach y $rows($k) { lappend dummies $xleft $y $xright $y }
 }
-foreach s [list -1 $nslots] {
-    rect metal3 [expr {[xslot $s] - 4.395}] [expr {[yrow 10] - 3.665}] [expr {[xslot $s] + 4.395}] [expr {[yrow 0] + 3.665}]
+set i 0
+foreach {x y} $dummies {
+    place $unit dummy_$i $x $y
+    rect metal4 [expr {$x + 2.4}] [expr {$y - 1.0}] [expr {$x + 3.95}] [expr {$y + 1.0}]
+    incr i
 }
-rect metal3 [expr {[xslot $middle] - 4.395}] [expr {[yrow 10] - 3.665}] [expr {[xslot $middle] + 4.395}] [expr {[yrow 2] + 3.665}]
+foreach y [list 0.0 $bottomy] {
+    rect metal3 [expr {$xleft - $half}] [expr {$y - $halfy}] [expr {$xright + $half}] [expr {$y + $halfy}]
+}
+foreach x [list $xleft $xright] {
+    rect metal3 [expr {$x - $half}] [expr {$bottomy - $halfy}] [expr {$x + $half}] $halfy
+}
 
 # Supply and reference rails (met3), and the jumper columns of each slice
 set rails {vss -16.1 vdd -17.7 vrefn -19.3 vrefp -20.9 vcm -22.5 rstl -24.1 resetbar -25.7}
 set columns {bitbar -27.3 platep -28.5 platen -29.7 nodep0 -30.9 nodep1 -32.1 noden0 -33.3 noden1 -34.5}
 
-# Node jumpers of neighbouring slices overlap in height, so they alternate columns
+# Node jumpers of neighbouring slices alternate columns
 proc column {net k} {
     if {[string match node? $net]} { set net $net[expr {$k % 2}] }
     return [dict get $::columns $net]
 }
 foreach {net x} $rails {
-    set top [expr {[yrow 1] + 7.5}]
-    set bottom [expr {[yrow 9] - 7.5}]
-    if {$net eq "vss"} { set top 4.0 }
-    if {$net eq "vcm"} { set bottom [expr {[track_y vcm] - 0.5}] }
+    set top 1.0
+    set bottom [expr {[slice_y 9] - 8.0}]
+    if {$net eq "vcm"} { set bottom [expr {$vcmy - 0.5}] }
     rect metal3 [expr {$x - 0.4}] $bottom [expr {$x + 0.4}] $top
 }
-rect metal3 -16.1 2.0 [expr {[xslot -1] - 4.0}] 4.0
+rect metal3 -16.1 -1.0 [expr {$xleft - $half}] 1.0
 
-# Channel tracks, from the slice's column (or rail) to the last unit
-set rightend [expr {[xslot [expr {$nslots - 1}]] + 4.0}]
-foreach net [lsort -unique $tracknets] {
+# Channel tracks (met2), from the slice's column, a rail or the top pin to
+# the furthest landing
+foreach net [lsort [array names reach_x]] {
     set y [track_y $net]
+    set xend [expr {[tcl::mathfunc::max {*}$reach_x($net)] + 0.25}]
     if {[regexp {^(node|plate)([pn])([0-9]+)$} $net -> kind side k]} {
         set x [column $kind$side $k]
-        via3 $x $y
+        land3 $x $y
     } elseif {$net eq "vcm"} {
         set x [dict get $rails vcm]
-        via3 $x $y
+        land3 $x $y
     } else {
-        set x -8.0
+        set x -15.0
     }
-    if {![on_met2 $net]} {
-        rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] $rightend [expr {$y + 0.25}]
-    } elseif {$x < -8.0} {
-        rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] -4.0 [expr {$y + 0.25}]
-        via3 -4.25 $y
-        via2 -4.25 $y
-        rect metal2 -4.5 [expr {$y - 0.25}] $rightend [expr {$y + 0.25}]
-    } else {
-        rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] $rightend [expr {$y + 0.25}]
-    }
+    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] $xend [expr {$y + 0.25}]
 }
 
-# Driver slices, one beside each row: the bit inverter, the P and N
+# Driver slices, one beside each cluster: the bit inverter, the P and N
 # drivers (each 12 um PMOS as three 4 um devices) and the node reset gates.
 # Slice 1 holds the reset complement inverter instead of reset gates.
 set toptracks {resetbar 5.3 rstl 5.9 bitbar 6.5 b 7.1}
@@ -285,7 +282,7 @@ proc device {type w name x ytop gate source drain yk} {
 }
 
 for {set k 1} {$k <= 9} {incr k} {
-    set yk [yrow $k]
+    set yk [slice_y $k]
     set ytop [expr {$yk + 4.8}]
     if {$k == 1} {
         set nlist {invn 1 b vss bitbar  drivepn 4 b vrefn platep  drivenn 4 bitbar vrefn platen  resetinvn 0.42 rstl vss nodep}
@@ -353,17 +350,18 @@ for {set k 1} {$k <= 9} {incr k} {
 }
 
 # Ports, in the order of the schematic, and the internal nodes
-pin topp metal4 -7.5 [track_y topp] 1
-pin topn metal2 -7.5 [track_y topn] 2
-pin rstl metal3 [dict get $rails rstl] [expr {[yrow 1] + 7.3}] 12
-pin vrefp metal3 [dict get $rails vrefp] [expr {[yrow 1] + 7.3}] 13
-pin vrefn metal3 [dict get $rails vrefn] [expr {[yrow 1] + 7.3}] 14
-pin vcm metal3 [dict get $rails vcm] [expr {[yrow 1] + 7.3}] 15
-pin vdd metal3 [dict get $rails vdd] [expr {[yrow 1] + 7.3}] 16
-pin vss metal3 [dict get $rails vss] 3.5 17
+set y1 [slice_y 1]
+pin topp metal2 -14.6 [track_y topp] 1
+pin topn metal2 -14.6 [track_y topn] 2
+pin rstl metal3 [dict get $rails rstl] [expr {$y1 + 7.3}] 12
+pin vrefp metal3 [dict get $rails vrefp] [expr {$y1 + 7.3}] 13
+pin vrefn metal3 [dict get $rails vrefn] [expr {$y1 + 7.3}] 14
+pin vcm metal3 [dict get $rails vcm] [expr {$y1 + 7.3}] 15
+pin vdd metal3 [dict get $rails vdd] [expr {$y1 + 7.3}] 16
+pin vss metal3 [dict get $rails vss] 0.0 17
 for {set k 2} {$k <= 9} {incr k} {
     foreach side {p n} {
-        pin node$side$k metal4 -12.0 [track_y node$side$k] 0
+        pin node$side$k metal2 -14.6 [track_y node$side$k] 0
     }
 }
 
