@@ -136,7 +136,7 @@ Xseriesp8f nodep8 nodep9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 * P-side termination
 * Its met3 plates sit on vcm, a quiet reference carrying no switching current,
 * so the units hold no voltage after reset and the P and N currents cancel.
-* 4 units: with 2, bit 9 grew past 0.9 LSB and left no redundancy below it.
+* 4 units: with 2, bit 9 weighed 1.01 LSB, more than the 1 LSB the last decision covers.
 Xterminationpa nodep9 vcm sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xterminationpb nodep9 vcm sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xterminationpc nodep9 vcm sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
@@ -257,7 +257,7 @@ Xseriesn8e noden8 noden9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xseriesn8f noden8 noden9 sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 
 * N-side termination
-* Its met3 plate sits on vcm, a quiet reference carrying no switching current,
+* Its met3 plates sit on vcm, as on the P side.
 Xterminationna noden9 vcm sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xterminationnb noden9 vcm sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 Xterminationnc noden9 vcm sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93

@@ -145,10 +145,12 @@ remaining plan. The runs named in the last column cover each fix.
        radix of the binary sections and eats the margin.
      - medium
      - The ladder is drawn and extracted, and every converter bench now
-       simulates the extracted ladder. The drawn array puts far more capacitance on each
-       node than the estimate, so sections 1 to 6 went from 5 to 6 series
-       units and section 1 got a small shunt trim for range. The least
-       margin on the extracted ladder is 0.110 LSB (bit 7, ss corners).
+       simulates the extracted ladder. The drawn array put far more
+       capacitance on each node than the estimate. Each section is now a 2-D
+       cluster with merged same-node plates, every section has 6 series
+       units, the termination 4 units and section 1 a small shunt trim. The
+       least margin on the extracted ladder is 0.129 LSB (bit 8, ss
+       corners).
      - ``radix`` in ``signoff/adc.toml`` (rows ``redundancy`` and
        ``redundancy_mismatch``) and in ``signoff/ladder.toml`` (row
        ``redundancy_extracted``), both on the extracted ladder.
@@ -160,8 +162,9 @@ remaining plan. The runs named in the last column cover each fix.
      - ``dc_codes`` takes two conversions with the inputs at the rails, each
        just before one of the 16 levels. The over-range codes must read 255
        and 0, the following levels must read within 3 LSB, and the
-       internal-node range is printed. The internal nodes reach about 0.1 V beyond the
-       supply during a rail conversion and the converter recovers.
+       internal-node range is printed. During a rail conversion the internal
+       nodes reach up to 0.14 V beyond the supply and 0.12 V below ground,
+       and the converter recovers within one conversion.
      - ``dc_codes`` at every corner (rows ``dc_codes_typical`` and
        ``dc_codes``).
    * - The d_cosim register delay of 400 ps stands in for a controller
@@ -179,7 +182,8 @@ remaining plan. The runs named in the last column cover each fix.
      - The offset is found by a short search. ``make test`` runs the
        configurations in ``signoff/`` at the same time, so the serial DRC,
        LVS and extraction of the ladder fill idle cores.
-     - The CI time named in the README.
+     - CI time, 14.9 minutes on 8 cores in the run that the README
+       names.
    * - Once the converter benches simulate the extracted ladder, the
        schematic-only fault ``ladder_section7_unit`` no longer reaches any
        simulation, so the faults check fails. A layout fault aimed at a

@@ -12,8 +12,14 @@ weights of the bits are to be found by a foreground least-squares calibration
 rather than trusted from the sizing. That calibration belongs to the error
 model, which is not built yet, so every figure here uses one table of nominal
 weights. A C-2C ladder keeps the input load at 2C and its area linear in
-the number of bits, but the plate parasitics on its internal nodes move every
-radix. Handling that radix error is the point of this design.
+the number of bits, but the plate and wiring capacitance on its internal
+nodes moves every radix. Handling that radix error is the point of this
+design.
+
+The ladder and its drivers are drawn in Magic (`layout/ladder.tcl`), and
+every converter bench simulates its capacitance-only extraction. The
+sampler, preamplifier and latch are schematics with junction areas and
+estimated wire loads.
 
 ## Block diagram
 
@@ -26,73 +32,198 @@ radix. Handling that radix error is the point of this design.
 
 ## Results
 
-Every figure below comes from the schematic (the blocks on transistors, with
-junction areas and estimated wire and plate loads; nothing is drawn or
-extracted yet), from one whole `signoff run signoff/adc.toml`, run by
-`.ci/run` in a clean clone on 2026-12-19 (12 minutes on 8 cores). Worst means
-the worst of the corners that the row runs at.
+The figures below come from one run of `.ci/run` in a clean clone of commit
+8a7225b with an empty HOME, on 8 cores on 2026-12-20. It took 14.9 minutes
+of wall time: `signoff run` of `signoff/adc.toml` on 6 cores, with
+`signoff/ladder.toml` and `signoff/crossed.toml` on one core each beside it.
+"Extracted" means that the bench holds the ladder extracted from its layout
+(capacitance only) with the other blocks as schematics; signoff's own table
+calls these rows "met on the schematic" because of the other blocks.
+"Schematic" means that the bench holds no ladder. Worst is the worst of the
+corners that the row runs at.
 
-| Row | Limit | Worst | Where | Other corners |
-|---|---|---|---|---|
-| DC code error, 16 levels at 10 MS/s, nominal weights | at most 3 LSB | 1 LSB | every corner | 1 LSB |
-| Conversions to the first good code after the supply ramp | at most 2 | 2 | tt, ss_cold, ss_hot | 1 at ff_hot |
-| Power at 10 MS/s, typical | at most 1.8 mW | 0.364 mW | tt | |
-| Power at 2 MS/s, typical | at most 0.4 mW | 0.104 mW | tt | |
-| Sampler SFDR, 4.9 MHz at 10 MS/s | at least 60 dB | 91.8 dB | ff_hot | 102.8 to 110.8 dB |
-| Decision time at 1 mV, fast mode | at most 3 ns | 0.60 ns | ss_cold | 0.23 to 0.40 ns |
-| Decision time at 1 mV, slow mode | at most 12 ns | 0.82 ns | ss_cold | 0.32 to 0.39 ns |
-| Preamplifier input noise, fast mode (.noise estimate) | at most 0.6 mV rms | 0.55 mV | ff_hot | 0.38 to 0.50 mV |
-| Redundancy margin, least over the bits | above 0 (0.001 LSB) | 0.129 LSB | ss_cold | 0.130 to 0.144 LSB |
-| Redundancy margin over 8 mismatch samples | above 0 (0.001 LSB) | 0.135 LSB | tt | |
-| Comparator offset, sigma of 16 mismatch samples (stretch) | none | 9.9 mV | tt | |
-| Top-plate droop over one slow conversion at 105 C (stretch) | at most 3 mV | 0.071 mV | ss_cold at 105 C | 0.015 mV and up |
+| Row | Limit | Worst | Where | Other corners | Source |
+|---|---|---|---|---|---|
+| DC code error, 16 levels and two rail inputs at 10 MS/s, nominal weights | at most 3 LSB | 2 LSB | ss_cold, ss_hot, ff_hot | 0 LSB at tt | extracted |
+| Conversions to the first good code after the supply ramp | at most 2 | 2 | tt, ss_cold, ss_hot | 1 at ff_hot | extracted |
+| Power at 10 MS/s, typical | at most 1.8 mW | 0.397 mW | tt | | extracted |
+| Power at 2 MS/s, typical | at most 0.4 mW | 0.110 mW | tt | | extracted |
+| Sampler SFDR, 4.9 MHz at 10 MS/s | at least 60 dB | 96.1 dB | ff_hot | 105.1 to 110.6 dB | extracted |
+| Decision time at 1 mV, fast mode | at most 3 ns | 0.56 ns | ss_cold | 0.31 to 0.49 ns | schematic |
+| Decision time at 1 mV, slow mode | at most 12 ns | 0.66 ns | ss_cold | 0.29 to 0.46 ns | schematic |
+| Preamplifier input noise, fast mode (.noise estimate) | at most 0.6 mV rms | 0.45 mV | ff_hot | 0.28 to 0.40 mV | schematic |
+| Redundancy margin, least over the bits | above 0 (0.001 LSB) | 0.129 LSB | ss_cold | 0.130 to 0.201 LSB | extracted |
+| Redundancy margin over 8 mismatch samples | above 0 (0.001 LSB) | 0.162 LSB | tt | | extracted |
+| Redundancy margin, ladder alone (`signoff/ladder.toml`) | above 0 (0.001 LSB) | 0.129 LSB | ss_cold | 0.130 to 0.201 LSB | extracted |
+| Comparator offset, sigma of 16 mismatch samples (stretch) | none | 4.63 mV | tt | | schematic |
+| Top-plate droop over one slow conversion at 105 C (stretch) | at most 3 mV | 0.006 mV | tt at 105 C | 0.002 mV and up | extracted |
+
+The drawn ladder passes DRC (Magic's full rules and the kit's KLayout deck)
+and LVS in the same run, and `signoff/ladder.toml` ends SIGNOFF PASS. Its
+layout fault (a shunt unit's met3 plate on the neighbouring node) and the
+converter's ladder fault (a row of section 7's series units moved to
+section 8 in both views) were both caught. `signoff/adc.toml` ends SIGNOFF
+OPEN: every row that can run is met, and the open rows are those of
+`signoff/pending` below.
 
 Other figures of the same run, which no row bounds:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| w1, and w2 + ... + w9 (LSB) | 143.5, 160.3 | 144.0, 161.4 | 143.9, 161.3 | 143.0, 159.0 |
-| Largest weight deviation from the nominal table (LSB) | 0.00 | 0.46 | 0.40 | 0.51 |
-| Largest bootstrap device voltage held 0.2 ns (V) | 1.80 | 1.71 | 1.72 | 1.89 |
-| Preamplifier output common mode, fast and slow (V) | 1.48, 1.72 | 1.36, 1.62 | 1.33, 1.61 | 1.60, 1.82 |
-| Preamplifier gain, fast mode | 4.24 | 5.26 | 4.25 | 3.29 |
-| Delay from `sample` falling to `hold` falling (ns) | 0.59 | 0.59 | 0.64 | 0.46 |
+| Preamplifier output common mode, fast and slow (V) | 1.48, 1.72 | 1.35, 1.62 | 1.33, 1.61 | 1.60, 1.82 |
+| Preamplifier gain, fast mode | 4.74 | 5.86 | 4.77 | 3.77 |
+| Largest bootstrap device voltage held 0.2 ns (V) | 1.82 | 1.73 | 1.75 | 1.91 |
+
+### Ladder weights per corner
+
+From the radix bench of the same run (extracted ladder, samplers off and
+preamplifier held as loads). Weights in LSB, b1 first. The nominal table
+`benches/nominal_weights.txt` is the tt column.
+
+| | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| w1 | 133.39 | 134.46 | 134.40 | 132.21 |
+| w2 | 69.47 | 70.15 | 70.12 | 68.68 |
+| w3 | 37.40 | 37.99 | 37.97 | 36.73 |
+| w4 | 20.12 | 20.55 | 20.54 | 19.62 |
+| w5 | 10.83 | 11.12 | 11.12 | 10.49 |
+| w6 | 5.81 | 6.00 | 6.00 | 5.59 |
+| w7 | 3.10 | 3.22 | 3.22 | 2.97 |
+| w8 | 1.62 | 1.69 | 1.69 | 1.54 |
+| w9 | 0.79 | 0.82 | 0.82 | 0.74 |
+| w2 + .. + w9 | 149.14 | 151.56 | 151.49 | 146.36 |
+| radix 1 to 4 | 1.92, 1.86, 1.86, 1.86 | 1.92, 1.85, 1.85, 1.85 | 1.92, 1.85, 1.85, 1.85 | 1.93, 1.87, 1.87, 1.87 |
+| radix 5 to 8 | 1.86, 1.87, 1.91, 2.06 | 1.85, 1.86, 1.90, 2.06 | 1.85, 1.86, 1.90, 2.06 | 1.88, 1.88, 1.92, 2.07 |
+| least margin (bit 8) | 0.163 | 0.129 | 0.130 | 0.201 |
+| largest deviation from the table | 0 | 1.07 | 1.01 | 1.18 |
+
+### Over-range
+
+Two conversions of `dc_codes` take the inputs to the rails (vinp at the
+supply and vinn at 0 V, then the reverse), just before levels 24 and 232.
+Same run, extracted ladder:
+
+| | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Codes at the rails | 255, 0 | 255, 0 | 255, 0 | 255, 0 |
+| Levels 24 and 232 after them | 24, 232 | 24, 231 | 24, 231 | 24, 234 |
+| Ladder internal nodes over the run (V) | 0.00 to 1.90 | 0.10 to 1.79 | 0.03 to 1.85 | -0.12 to 1.95 |
+| Nodes around the low rail (V) | 0.34 to 1.61 | 0.33 to 1.51 | 0.32 to 1.51 | 0.28 to 1.56 |
+
+The extremes of each run fall in the conversion at the upper rail, where the
+highest node is 0.06 to 0.14 V above the supply. The converter recovers
+within one conversion at every corner.
+
+### Crossed corners
+
+`signoff/crossed.toml` runs the short block benches at ten corners between
+the locked ones, all at 1.71 V unless named. Same run. Decision times in ns,
+noise in mV rms, common mode in V, margin in LSB.
+
+| Corner | Decision fast | Decision slow | Noise | Common mode fast, slow | Redundancy margin |
+|---|---|---|---|---|---|
+| sf, -40 C | 0.51 | 0.63 | 0.29 | 1.40, 1.63 | 0.161 |
+| sf, 105 C | 0.46 | 0.48 | 0.43 | 1.37, 1.62 | 0.162 |
+| fs, -40 C | 0.42 | 0.39 | 0.29 | 1.39, 1.63 | 0.164 |
+| fs, 105 C | 0.42 | 0.46 | 0.42 | 1.37, 1.62 | 0.165 |
+| ff, 105 C, passives low | 0.38 | 0.40 | 0.46 | 1.42, 1.64 | 0.201 |
+| ss, -40 C, passives low | 0.64 | 0.69 | 0.33 | 1.44, 1.64 | 0.204 |
+| ss, 105 C, passives low | 0.51 | 0.48 | 0.48 | 1.42, 1.64 | 0.204 |
+| ff, 105 C, passives high | 0.37 | 0.39 | 0.38 | 1.32, 1.61 | 0.127 |
+| tt, 27 C | 0.49 | 0.50 | 0.35 | 1.39, 1.63 | 0.163 |
+| tt, 1.89 V, 27 C | 0.33 | 0.34 | 0.34 | 1.57, 1.81 | 0.163 |
+
+Nothing failed at a crossing. The sampler bench is too long for CI at ten
+corners, so `make crossed` runs it there with the short rows above, outside
+CI. Run on commit 8a7225b on 2026-12-20 (17 minutes on 4 cores, extracted
+ladder), it ended SIGNOFF PASS with a sampler SFDR of 94.2 dB at worst (ss,
+-40 C, passives low) and up to 110.7 dB (fs, -40 C), against 60 dB.
+
+### Mismatch of the whole converter
+
+`make mismatch` runs `dc_codes` at tt over 8 fixed-seed mismatch samples of
+every block, with the extracted ladder. Run outside CI on commit 8a7225b on
+2026-12-20 (14 minutes on 4 cores), it ended SIGNOFF PASS with a worst code
+error of 2 LSB (sample 8), 1 LSB in six samples and 0 in one. Both rail
+conversions read 255 and 0 in every sample, and the highest ladder node
+reached 1.89 to 1.94 V. Eight samples say little about the tails. A part at
+3 sigma of comparator offset is about 2.2 LSB off, which on top of the 2 LSB
+of gain error at the ss and ff corners would exceed 3 LSB.
+
+### Layout
+
+![Ladder layout](doc/ladder_layout.png)
+
+Each section of the ladder is a cluster of four columns of 100 fF units
+(N P P N), with its two shunt units a side on top and its series units below,
+so that the P and N units of a section share a centroid. Same-node met3
+plates are merged down each column and across the two P columns, so no track
+crosses a cluster, and a short channel above each cluster joins node k. A
+dummy ring surrounds the array, and each section's driver and reset slice sits
+on the left beside its cluster. Each series unit has its met3 plate on its
+lower node. The ladder measures 117.6 x 366.9 um (43,149 um2). The picture is
+drawn from the built GDS by `layout/plot_ladder.py` (`make picture`).
+
+### Known weaknesses
+
+The DC code error leaves 1 LSB of margin at the ss and ff corners. About
+45 fF of wiring and plate capacitance on each internal node does not follow
+the MIM corner, so the lower weights move by 1.6 to 1.9% against the tt
+table there, and level 248 reads 246 at ss and 249 at ff_hot. The cluster
+floorplan halved this from the first drawing (see `doc/failures.md`). The
+calibration of the error model takes this radix error out, but the
+specification's DC row uses the nominal table. w1 is 132.2 LSB at ff_hot,
+under the plan's 134 LSB but over the 128 LSB of full scale.
+
+The comparator offset is 4.6 mV sigma (0.74 LSB) at tt, untrimmed, and the
+redundancy does not remove it. A rail input drives the ladder's deepest
+nodes up to 0.14 V beyond the supply and 0.12 V below ground for a few
+nanoseconds, which forward-biases the reset gates' junctions; the converter
+recovers within one conversion.
 
 The error model, the calibrated SNDR, INL and DNL, the model's agreement with
-the transistors, the controller's own benches and flow, and the drawn ladder
-are not built yet. Their rows are open in `signoff/pending` and no figure is
-given for them here. Two weaknesses of this first cut are known. The
-comparator offset (9.9 mV sigma, so about 1.6 LSB) is large for an untrimmed
-converter, because the preamplifier's gain of about 4 does little to hide the
-latch. Inputs more than about 155 LSB beyond zero drive the ladder's deepest
-internal nodes above the supply (see `doc/failures.md`).
+the transistors, and the controller's own benches and flow are not built yet.
+Their rows are open in `signoff/pending` and no figure is given for them here.
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of the project's kind
-(Debian with ngspice 45, Verilator, the sky130A PDK under `$PDK_ROOT` and
-`signoff` on the PATH):
+(Debian with ngspice 45, Verilator, Magic, Netgen, KLayout, the sky130A PDK
+under `$PDK_ROOT` and `signoff` on the PATH):
 
 ```
-make convert    # builds the controller library and converts the 16 DC levels at tt, printing the codes
-make test       # unit tests of the measurement code, then signoff run on each configuration in signoff/
+make convert    # installs missing Python packages, builds the controller library and the ladder layout, converts the DC levels at tt
+make test       # unit tests of the measurement code, then signoff run on every configuration in signoff/ at once
 ```
 
-`.ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest) and
-runs `make test`. `make weights` rewrites the nominal weight table from the
-radix bench.
+The Python packages are those of `requirements.txt`, installed with pip
+only when one is missing. `make test` writes each configuration's log to
+`build/logs/` and prints it whole when that run ends. `.ci/run` checks the
+system tools and runs `make test`.
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the ladder into `build/layout/` (the .mag tree and a GDS) |
+| `make weights` | rewrites `benches/nominal_weights.txt` from the radix bench at tt on the extracted ladder |
+| `make picture` | redraws `doc/ladder_layout.png` from the GDS |
+| `make mismatch` | `dc_codes` at tt over 8 mismatch samples of the whole converter (`sweeps/mismatch.toml`), outside CI |
+| `make crossed` | the sampler bench and the short benches at the crossed corners (`sweeps/crossed_long.toml`), outside CI |
 
 ## Design
 
 | Block | File | Content |
 |---|---|---|
 | sampler | `cells/sampler.spice` | bootstrapped NMOS switch with a MIM boost capacitor, one a side |
-| ladder | `cells/ladder.spice` | two C-2C arrays of separate 100 fF units, inverter drivers to vrefp and vrefn, internal-node reset |
-| preamp | `cells/preamp.spice` | resistor-loaded LVT pair, tail mirrored from a 10 uA bench current, input hold gates |
+| ladder | `cells/ladder.spice`, `layout/ladder.tcl` | two C-2C arrays of separate 100 fF units, inverter drivers to vrefp and vrefn, internal-node reset |
+| preamp | `cells/preamp.spice` | resistor-loaded LVT pair (18/0.36), tail mirrored from a 10 uA bench current, input hold gates |
 | latch | `cells/latch.spice` | double-tail latch |
 | comparator | `cells/comparator.spice` | preamp, latch, kit NOR2 SR latch and latch clock gate |
 | adc_core | `cells/adc_core.spice` | the blocks above with the `hold` delay and wire loads |
 | sar_ctrl | `rtl/sar_ctrl.sv` | twelve-cycle SAR controller, run in ngspice through d_cosim and Verilator |
+
+The ladder has 2 shunt units and 6 series units in every section and a
+4-unit termination to vcm. Each section-1 shunt carries a 2 x 2 um trim,
+which lifts w1 by about 2% so that a rail input still reads code 0.
 
 The core's ports, in the order of `.subckt adc_core`:
 
@@ -117,15 +248,35 @@ with `valid` high. With the weights w1..w9 in LSB, the input estimate is
 x = sum(dk wk) - w1 + w9/2, the 8-bit code is clip(floor(x) + 128, 0, 255),
 and the calibrated word is clip(round(4x) + 512, 0, 1023). The nominal
 weights are the table `benches/nominal_weights.txt`, written by `make weights`
-from the radix bench at tt.
+from the radix bench at tt on the extracted ladder.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of this machine. It runs the
-benches in `benches/` at the four corners of `signoff/adc.limits.toml` (tt;
-ss at 1.71 V and -40 C; ss at 1.71 V and 105 C; ff at 1.89 V and 105 C), runs
-the mismatch samples and planted faults, and holds each figure to the
-specification. Only a run whose last line is SIGNOFF PASS is signed off. A
-run that ends SIGNOFF OPEN has every failure on the list `signoff/pending`,
-which CI prints. That list also names every row, cell and fault of the
-specification that is not built yet.
+The project needs `signoff`, the sign-off tool of this machine. Only a run
+whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN
+has every failure on the list `signoff/pending`, which CI prints. That list
+also names every row, cell and fault of the specification that is not built
+yet.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/adc.toml` | models | every row of the specification at the four locked corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 105 C; ff at 1.89 V and 105 C), the mismatch samples and the ladder fault planted in both views |
+| `signoff/ladder.toml` | analog | the drawn ladder alone: DRC, LVS, extraction, the redundancy of the extracted ladder at the four corners, and a layout fault |
+| `signoff/crossed.toml` | models | the short block benches at ten crossed corners, with limits of its own |
+
+The open items at the CI run above:
+
+```
+adc:spec:sndr_cal            the error model (model bench, numpy and scipy) is not built yet
+adc:spec:inl_cal             the error model is not built yet
+adc:spec:dnl_cal             the error model is not built yet
+adc:spec:model_agreement     the error model and the agreement bench are not built yet
+adc:spec:logic_bench         the controller's self-checking Icarus bench around the model is not built yet
+adc:spec:logic_reset         the controller's Icarus reset test is not built yet
+adc:spec:flow_setup          the controller's OpenROAD flow script is not built yet
+adc:spec:flow_hold           the controller's OpenROAD flow script is not built yet
+adc:spec:flow_route          the controller's OpenROAD flow script is not built yet
+fault_model                  the second circuit fault, which must move a figure of the model, comes with the model
+fault_logic                  the logic fault comes with the controller's own bench
+datasheet                    the datasheet with every figure marked model, schematic or extracted comes with the model
+```

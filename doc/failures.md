@@ -152,53 +152,91 @@ were fixed; the decision times at tt did not move.
 These runs simulate the ladder extracted from `layout/ladder.tcl`, capacitance
 only, with the other blocks as schematics.
 
-**Radix of 2.07 to 2.10, bits 1 to 4 without redundancy.** In the first
-drawing the P and N node tracks ran side by side along each row of about
-180 um. About 25 fF coupled P to N, which counts twice for the differential
-signal, and each node had about 33 fF to vss against the 9.5 fF estimate. The
-least margin was -14.9 LSB at ff_hot. Each node track now runs beside its own
-section's plate track, so that coupling adds to the shunt. Inside the array
-the N tracks are met2 and the P tracks met4, and the drivers were reordered so
-that the reset gates' node tracks are short. P to N coupling fell to about
-6 fF. Sections 1 to 6 went from 5 to 6 series units to bring the radix back
-near 1.94.
+**Radix of 2.07 to 2.10, bits 1 to 4 without redundancy.** The first drawing
+put each section in one row of 17 units, with the P and N node tracks side by
+side along the row (about 180 um). About 25 fF coupled P to N, which counts
+twice for the differential signal, and each node had about 33 fF to vss
+against the 9.5 fF estimate. The least margin was -14.9 LSB at ff_hot. Each
+node track was moved beside its own section's plate track, so that coupling
+adds to the shunt, the N tracks went to met2 and the P tracks to met4 inside
+the array, and sections 1 to 6 went from 5 to 6 series units. That brought
+the radix back near 1.94.
 
 **Over-range codes 253 and 7.** The parasitics shrank the range to
 w1 = 120.7 LSB and w2 + .. + w9 = 124.9 LSB, so a rail input could not reach
-the end codes and `code_error_lsb` read 167.5 LSB at tt. The layout fix above
-raised the range, and a 2 x 2 um MIM trim on each section-1 shunt moved w1 to
-130.2 LSB. Both rail conversions now read 255 and 0 at every corner.
+the end codes, and `code_error_lsb` read 167.5 LSB at tt. A 2 x 2 um MIM trim
+on each section-1 shunt lifted w1 to 130.2 LSB in the row floorplan.
 
-**Droop bench void.** Its fixed code 1 1101 0000 matched the first cut's
-weights, so with the drawn ladder the plates sat 113 mV from balance and the
-measurement failed. The code is now 1 1111 0100.
+**DC gain moved with the MIM corner.** The weights in LSB follow the ratio of
+MIM to everything else on the nodes. In the row floorplan each internal node
+carried about 80 fF that is not MIM (22 fF to vss, of which 13.5 fF are the
+met3 plates of its series units, 25 fF from its tracks to its own plate and
+17 fF to the other side) against a 200 fF shunt, where the plan allowed 6% of
+the shunt. Metal does not follow the MIM corner, so w2 + .. + w9 moved by +3%
+at the ss corners (MIM high) and -3% at ff_hot (MIM low), against 1.3% for
+w1. With the one nominal table from tt, level 248 read 245 at ss_cold and
+ss_hot and 251 at ff_hot, so `dc_codes` was met at exactly its 3 LSB there.
+Three floorplans were tried:
 
-**DC gain moves with the MIM corner.** The weights in LSB follow the ratio of
-MIM to everything else on the nodes. Each internal node carries about 80 fF
-that is not MIM (about 22 fF to vss, of which 13.5 fF are the met3 plates of
-its series units, 25 fF from its tracks to its own plate and 17 fF to the
-other side), against a 200 fF shunt, where the plan allowed 6% of the shunt.
-Metal does not follow the MIM corner, so w2 + .. + w9 moves by +3% at the ss
-corners (MIM high) and -3% at ff_hot (MIM low), against +-1.3% for w1. With the
-one nominal table from tt, level 248 reads 245 at ss_cold and ss_hot and 251
-at ff_hot, so `dc_codes` is met at exactly its 3 LSB at those three corners.
-Spreading the tracks within the present channels (node to plate gap from
-0.3 to 1.4 um) cut the track coupling from 35 to 23 fF but moved the corner
-error by less than 1 LSB and lowered w1 under 128 LSB, so it was not kept.
-Capm.11 (met3 at least 1.34 um from an unrelated MIM) pins the track landings
-inside each channel. @FLOORPLAN@
+1. Tracks spread within the row channels (node to plate gap 0.3 to 1.4 um).
+   The track coupling fell from 35 to 23 fF, but the weight-only error at
+   level 248 stayed at 3 and 4 LSB and w1 fell under 128 LSB. Capm.11 (met3 at
+   least 1.34 um from an unrelated MIM) pins the track landings inside each
+   channel. Not kept.
+2. Rows regrouped by kind, every track ending at its last landing, node
+   tracks at minimum width. The non-MIM part fell from 89 to 60 fF a node
+   (other side counted twice), the error at ff_hot to 3 LSB, but at the old
+   unit counts w1 fell to 128 LSB and the least margin to 0.05 LSB. Not kept.
+3. Each section in a 2-D cluster of four columns (N P P N), the two shunts a
+   side on top and the series units below, with same-node met3 plates merged
+   down each column and across the two P columns, so that no track crosses a
+   cluster. A short channel above each cluster joins node k. The wiring part
+   fell to about 44 fF (P) and 49 fF (N) a node, other side counted twice.
+   What wiring cannot remove is the met3 plates of the series units (about
+   13.5 fF a node) and the coupling at the edges of each unit, which Magic
+   extracts at about 5.5 fF a unit and which lies mostly in parallel with the
+   series units. The weight-only
+   error is now at most 2 LSB at every corner, and `dc_codes` reads 2 LSB at
+   ss_cold, ss_hot and ff_hot and 0 LSB at tt. This is the shipped
+   floorplan.
 
-**Range under the plan's budget.** The plan asks for at least 134 LSB on each
-side at every corner. The drawn ladder gives w1 = 128.9 to 131.5 LSB and
-w2 + .. + w9 = 129.8 to 137.5 LSB, so full scale (128 LSB a side) is covered at
-every corner with 1 to 3.5 LSB to spare instead of 6.
+**Margins of the binary tail in the cluster floorplan.** At the row
+floorplan's unit counts bit 7's margin was -0.014 LSB at tt, because less
+node capacitance lowers the radix of the upper sections and leaves sections
+7 and 8 heavier. They went from 4 to 6 series units. Bit 9 then weighed
+1.009 LSB, over the 1 LSB allowance, so the termination went from 2 to 4
+units. The least margin is now 0.129 LSB (bit 8, ss corners).
+
+**DRC at the tighter cluster pitch.** A pitch of 9.6 x 8.4 um with a 5.6 um
+channel broke capm.2b (1.2 um between MIM bottom plates), capm.2b_a and
+capm.11. The pitch went to 10 x 8.6 um, with the clusters 1.35 um below the
+lowest via landing of the channel.
+
+**Section 7 fault too small to catch.** With 6 series units in section 7,
+moving one of them to section 8 lowers bit 7's margin only to 0.058 LSB at
+ss_cold, which still passes. The planted slip moves one row of the section 7
+cluster (two units a side) instead, which takes the margin to -0.19 to
+-0.26 LSB at every corner. The design was not changed to make the smaller
+slip visible.
+
+**Droop bench void, twice.** The bench holds a fixed code near balance for a
+full-scale input. Each new weight table moved that code (1 1101 0000 for the
+first cut, 1 1111 0100 for the row floorplan, 1 1110 0001 now), and with the
+old code the residue exceeded the bench's 25 mV bound, so `droop_mv` was not
+printed and the run was void.
+
+**Range near the plan's budget.** The plan asks for at least 134 LSB on each
+side at every corner. The cluster floorplan gives w1 = 132.2 to 134.5 LSB and
+w2 + .. + w9 = 146.4 to 151.6 LSB, so full scale (128 LSB a side) is covered
+with at least 4 LSB to spare.
 
 ## Over-range
 
-**Internal nodes past the supply.** With the inputs at the rails the P-side
-code 1 1111 1111 drives the deepest nodes about 0.1 V above the supply and
-down to -0.05 V, which forward-biases the reset gates' junctions for a few
-nanoseconds. The converter recovers: the level after each rail conversion
-reads within the row at every corner (dc_codes). The low rail stays inside,
-because its code 0 0000 0000 differs from the sample state only in b1. The
-reset to vcm is kept.
+**Internal nodes past the supply.** With the inputs at the rails, the upper
+rail's code 1 1111 1111 drives the deepest nodes up to 0.14 V above the
+supply (ss_hot) and down to -0.12 V (ff_hot), which forward-biases the reset
+gates' junctions for a few nanoseconds. The converter recovers: the level
+after each rail conversion reads within 2 LSB at every corner (dc_codes). The
+nodes stay inside the rails at the lower rail. Its code 0 0000 0000 differs
+from the sample state only in b1, which we take to be the reason; that was
+not simulated apart. The reset to vcm is kept.
