@@ -18,6 +18,13 @@ ibias vdd ibias pwl(0 0 {ramp} 10u)
 rsourcep cmsource vinp 50
 rsourcen cmsource vinn 50
 
+* Neighbours from their schematics. Where signoff supplies a cell itself, it
+* drops the deck's copy, so these lines matter only where the ladder is judged
+* alone.
+.include cells/sampler.spice
+.include cells/preamp.spice
+.include cells/latch.spice
+
 * ladder with its real neighbours
 xsamplep vinp topp sample vdd 0 sampler
 xsamplen vinn topn sample vdd 0 sampler
