@@ -33,7 +33,7 @@ $(COSIM): $(RTL)
 
 # The drawn ladder, as a .mag tree and a GDS under build/layout
 PYTHON_EXE ?= python3
-.PHONY: layout picture
+.PHONY: layout picture plots
 layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
@@ -42,6 +42,11 @@ layout:
 
 picture: layout
 	$(PYTHON_EXE) layout/plot_ladder.py build/layout/ladder.gds doc/ladder_layout.png
+
+# Datasheet plots from the last signoff run of the converter
+RUN ?= build/signoff/adc
+plots:
+	PYTHONPATH=. $(PYTHON) doc/plots.py $(RUN)
 
 # Python packages, installed only when one is missing
 setup:
@@ -53,7 +58,7 @@ convert: setup all
 
 weights: $(COSIM) layout
 	JABIRU_FIRST_TABLE=1 signoff sim signoff/adc.toml radix --corner tt
-	$(PYTHON) benches/write_weights.py build/signoff/adc.sim.radix/spec/radix/tt/weights.txt benches/nominal_weights.txt
+	$(PYTHON) -m benches.write_weights build/signoff/adc.sim.radix/spec/radix/tt/weights.txt benches/nominal_weights.txt
 
 test: pytest
 	@$(MAKE) --no-print-directory signoff

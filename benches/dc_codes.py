@@ -5,10 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from conversion import (LSB_VOLTS, MeasurementError, code8, estimate, first_good, high_pulses, overrange_error,
-                        read_weights, words_from_waveform, worst_error)
-from records import read_wrdata, run_post
-from stress import device_stress, mos_terminals
+from benches.records import read_wrdata, run_post
+from benches.stress import device_stress, mos_terminals
+from model.conversion import (LSB_VOLTS, MeasurementError, code8, estimate, first_good, high_pulses, overrange_error,
+                              read_weights, words_from_waveform, worst_error)
 
 LEVELS = [8, 248, 24, 232, 40, 216, 56, 200, 72, 184, 88, 168, 104, 152, 120, 136]
 STARTUP = 3
@@ -17,6 +17,7 @@ STRESS_TIME = 0.2e-9
 SAMPLER_NODES = ["gate", "boost", "base", "enable", "track", "reset", "hold"]
 SIDES = {"p": ("vinp", "topp"), "n": ("vinn", "topn")}
 LADDER_NODES = [f"node{side}{k}" for side in "pn" for k in range(2, 10)]
+NOMINAL_WEIGHTS = Path("benches/nominal_weights.txt")
 
 # rail conversion just before a level: its name and its code
 RAILS = {24: ("high", 255), 232: ("low", 0)}
@@ -70,20 +71,23 @@ def print_range(label, time, nodes, start, stop):
     return low, high
 
 
+def conversion_codes(record):
+    """8-bit codes of every planned conversion in a record, reconstructed with the nominal weights."""
+    bits = np.column_stack([record[f"d{k}"] for k in range(1, 10)])
+    words = words_from_waveform(record["time"], record["valid"], bits, 0.5 * record["vdd"].max())
+    plan = conversion_plan()
+    if len(words) != len(plan):
+        raise MeasurementError(f"{len(words)} conversions in the record, expected {len(plan)}")
+    return code8(estimate(words, read_weights(NOMINAL_WEIGHTS)))
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     record = read_wrdata(folder / "dc_codes.txt", record_names())
     time = record["time"]
-    bits = np.column_stack([record[f"d{k}"] for k in range(1, 10)])
-    threshold = 0.5 * record["vdd"].max()
-    words = words_from_waveform(time, record["valid"], bits, threshold)
-    starts, ends = high_pulses(time, record["valid"], threshold)
+    starts, ends = high_pulses(time, record["valid"], 0.5 * record["vdd"].max())
     plan = conversion_plan()
-    if len(words) != len(plan):
-        raise MeasurementError(f"{len(words)} conversions in the record, expected {len(plan)}")
-
-    weights = read_weights(Path("benches/nominal_weights.txt"))
-    codes = code8(estimate(words, weights))
+    codes = conversion_codes(record)
     expected = np.array([code for _, code in plan])
     startup = first_good(np.abs(codes - expected)[:STARTUP], LIMIT_LSB)
 

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from conversion import BITS, LSB_VOLTS, MeasurementError
+from model.conversion import BITS, LSB_VOLTS, MeasurementError
 
 
 def step_weights(time, differential, edges, before=1e-9, after=18e-9):

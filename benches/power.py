@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from conversion import MeasurementError, code8, estimate, read_weights, words_from_waveform
-from records import read_wrdata, run_post
-from supply import average_power
+from benches.records import read_wrdata, run_post
+from benches.supply import average_power
+from model.conversion import MeasurementError, code8, estimate, read_weights, words_from_waveform
 
 CONVERSIONS = 8
 LEVEL = 88

@@ -41,7 +41,9 @@ xcore vinp vinn vrefp vrefn vcm ibias mode clk cmpen sample rstl
 + b1 b2 b3 b4 b5 b6 b7 b8 b9 dp dn vdd 0 adc_core
 
 * controller
-.model controller d_cosim simulation = "$ROOT/build/cosim/sar_ctrl.so" delay = 400p
+* The delay covers the routed controller's slowest clock-to-output, 1.80 ns
+* at ss_n40C_1v60 with the 5% derate (flow bench).
+.model controller d_cosim simulation = "$ROOT/build/cosim/sar_ctrl.so" delay = 1.9n
 xcontroller clk rst_n dp sample rstl cmpen b1 b2 b3 b4 b5 b6 b7 b8 b9
 + d1 d2 d3 d4 d5 d6 d7 d8 d9 valid vddbench controlled
 

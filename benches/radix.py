@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from conversion import read_weights
-from ladder_weights import radices, redundancy_margins, step_weights
-from records import read_wrdata, run_post
+from benches.ladder_weights import radices, redundancy_margins, step_weights
+from benches.records import read_wrdata, run_post
+from model.conversion import read_weights
 
 EDGES = [180e-9 + 40e-9 * k for k in range(9)]
 RANGE_START = 160e-9

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from conversion import MeasurementError
+from model.conversion import MeasurementError
 
 
 def read_wrdata(path, names):

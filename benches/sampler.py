@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from conversion import MeasurementError
-from records import read_wrdata, run_post
-from spectrum import sample_at, sfdr_db, sndr_db
+from benches.records import read_wrdata, run_post
+from model.conversion import MeasurementError
+from model.spectrum import sample_at, sfdr_db, sndr_db
 
 SAMPLES = 100
 SIGNAL_BIN = 49
@@ -21,17 +21,21 @@ def falling_edges(time, signal, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    record = read_wrdata(folder / "sampler.txt", ["topp", "topn", "sample", "vdd"])
+def held_samples(path):
+    """The last 100 held differential top-plate voltages of a sampler record."""
+    record = read_wrdata(path, ["topp", "topn", "sample", "vdd"])
     time = record["time"]
     edges = falling_edges(time, record["sample"], 0.5 * record["vdd"].max())
     instants = edges + READ_DELAY
     instants = instants[instants <= time[-1]]
     if len(instants) < SAMPLES:
         raise MeasurementError(f"{len(instants)} sampling instants in the record, expected at least {SAMPLES}")
-    instants = instants[-SAMPLES:]
-    held = sample_at(time, record["topp"] - record["topn"], instants)
+    return sample_at(time, record["topp"] - record["topn"], instants[-SAMPLES:])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    held = held_samples(folder / "sampler.txt")
     print(f"held_peak_v = {np.abs(held).max():.4f}")
     print(f"sndr_db = {sndr_db(held, SIGNAL_BIN):.2f}")
     print(f"sfdr_db = {sfdr_db(held, SIGNAL_BIN):.2f}")

@@ -45,7 +45,9 @@ set num_threads=1
 save v(topp) v(topn) v(sample) v(vdd)
 * two settling conversions, then 100 samples. The 250 ps step limit leaves a
 * numerical floor near 100 dB; a 50 ps limit read 112 dB at tt.
-tran 20p 10260n 0 250p uic
+* The model bench finds this line by its text and sets a coarser limit.
+set maxstep = 250p
+tran 20p 10260n 0 $maxstep uic
 wrdata sampler.txt v(topp) v(topn) v(sample) v(vdd)
 .endc
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from conversion import MeasurementError
+from model.conversion import MeasurementError
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.IGNORECASE)
 

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from conversion import MeasurementError
+from model.conversion import MeasurementError
 
 
 def average_power(time, voltages, currents, start, stop):

@@ -108,9 +108,9 @@ Review of the first cut
 -----------------------
 
 The first cut, as built and signed off on the schematic, was reviewed again
-before the ladder was drawn. Two rows (the ladder fault once the ladder is
-extracted, and CI time) were also found by the second-round review of the
-remaining plan. The runs named in the last column cover each fix.
+before the ladder was drawn, together with the plan for the model, the
+controller's flow and the faults. The runs named in the last column cover
+each fix.
 
 .. list-table::
    :header-rows: 1
@@ -167,13 +167,17 @@ remaining plan. The runs named in the last column cover each fix.
        and the converter recovers within one conversion.
      - ``dc_codes`` at every corner (rows ``dc_codes_typical`` and
        ``dc_codes``).
-   * - The d_cosim register delay of 400 ps stands in for a controller
-       whose clock-to-output is not known yet.
-     - low
-     - None yet. The delay is to be tied to the routed controller's slowest
-       clock-to-output at the slow corner once the controller goes through
-       the flow.
-     - Not covered yet; listed with the flow rows in ``signoff/pending``.
+   * - The d_cosim register delay of 400 ps stood in for a controller
+       whose clock-to-output was not known. Routed, the controller takes
+       1.80 ns from its clock port to the slowest register output at
+       ss_n40C_1v60 with the 5% derate, clock tree included.
+     - medium
+     - The converter benches run the controller with a d_cosim delay of
+       1.9 ns. The ladder then has about 2 ns of the high half cycle to
+       settle, and ``dc_codes`` at ss_cold reads the same 2 LSB worst error
+       as with 400 ps.
+     - ``flow`` prints ``clock_to_output_ns``; ``dc_codes`` and ``power``
+       at every corner with the 1.9 ns delay.
    * - CI time was dominated by the 400-decision offset ramp of the 16
        comparator samples (37 CPU minutes), and with the drawn ladder's
        configuration run after the converter's, the projected CI time was
@@ -202,3 +206,41 @@ remaining plan. The runs named in the last column cover each fix.
      - ``make convert`` and ``make test`` install the packages of
        ``requirements.txt`` when they are missing.
      - ``.ci/run`` on a clean clone with an empty HOME.
+   * - With the comparator input arriving 7.5 ns after the rising edge, the
+       decision passes a port buffer (0.30 ns), bit-select logic (0.74 ns) and
+       flop setup (0.33 ns) at ss_n40C_1v60. Setup slack is then -0.30 ns,
+       so ``flow_setup`` fails.
+     - high
+     - The input delay comes from the comparator bench rather than the 3 ns
+       row: the falling edge at 4.17 ns, plus twice the worst decision time
+       measured at ss_cold (0.66 ns, slow mode), plus 0.3 ns for the SR
+       latch, 5.79 ns in all. The flow script prints it with its source. The
+       routed controller met setup with that input delay, so the RTL keeps
+       its bit-select logic and needs no clock gates.
+     - ``flow`` (rows ``flow_setup``, ``flow_hold`` and ``flow_route``) and
+       ``logic`` (row ``logic_bench``).
+   * - A halved preamplifier load raises the noise to about 0.73 mV, plus
+       0.6 mV of latch noise, which leaves SNDR near 48 dB. A model fault
+       aimed at ``sndr_cal`` would then not be caught, and noise moves
+       neither INL nor DNL.
+     - medium
+     - The circuit fault that must move a model figure is a ladder slip in
+       both views, worked through the model before it was planted. With
+       four series units a side in section 3 instead of six, bit 3
+       outweighs bits 4 to 9 plus 1 LSB by 2.1 LSB on the extracted ladder
+       at tt. Through the model its least DNL is -1.0 LSB and its INL
+       2.1 LSB, while SNDR stays at 47.5 dB. The fault is aimed at
+       ``dnl_cal``.
+     - The fault ``ladder_section3_four_units`` in the faults check of
+       ``signoff/adc.toml``.
+   * - The calibration fitted nine weights plus a gain and an offset. A
+       gain g with weights w gives the same residual as 1.02 g with w / 1.02,
+       so the system has rank 10 of 11, its result depends on the solver's
+       start, and a common scale error can never be seen.
+     - low
+     - The fit solves for the nine weights and the offset against the known
+       input, and the weights carry the gain. The tests hold the fit to
+       0.1 LSB on a synthetic ladder and check that a ladder scaled by 0.4%
+       comes back scaled. Tables with one weight off by two, a swapped bit
+       order or a 0.4% scale fall outside that tolerance.
+     - ``tests/test_model_calibration.py`` in ``make test``.

@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conversion import (MeasurementError, code8, code10, estimate, first_good, high_pulses, overrange_error,
-                        read_weights, words_from_waveform, worst_error)
+from model.conversion import (MeasurementError, code8, code10, estimate, first_good, high_pulses, overrange_error,
+                              read_weights, words_from_waveform, worst_error)
 
 CASES = Path(__file__).parent / "cases"
 BINARY = np.array([128, 64, 32, 16, 8, 4, 2, 1, 0.5])

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from conversion import MeasurementError
-from dc_codes import LEVELS, conversion_plan, node_range
+from benches.dc_codes import LEVELS, conversion_plan, node_range
+from model.conversion import MeasurementError
 
 TIME = np.linspace(0, 10e-9, 101)
 

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from conversion import LSB_VOLTS, MeasurementError
-from ladder_weights import radices, redundancy_margins, step_weights
+from benches.ladder_weights import radices, redundancy_margins, step_weights
+from model.conversion import LSB_VOLTS, MeasurementError
 
 BINARY = np.array([128, 64, 32, 16, 8, 4, 2, 1, 0.5])
 EDGES = [100e-9 + 40e-9 * k for k in range(9)]

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from conversion import MeasurementError
-from records import read_wrdata
+from benches.records import read_wrdata
+from model.conversion import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
 

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from conversion import MeasurementError
-from spectrum import sample_at, sfdr_db, sndr_db
+from model.conversion import MeasurementError
+from model.spectrum import sample_at, sfdr_db, sndr_db
 
 N = 100
 BIN = 49

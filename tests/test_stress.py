@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conversion import MeasurementError
-from stress import device_stress, mos_terminals, sustained_max
+from benches.stress import device_stress, mos_terminals, sustained_max
+from model.conversion import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
 TIME = np.linspace(0, 10e-9, 10001)

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from conversion import MeasurementError
-from supply import average_power
+from benches.supply import average_power
+from model.conversion import MeasurementError
 
 TIME = np.array([0.0, 0.1, 0.15, 0.5, 0.9, 1.0, 1.7, 2.0]) * 1e-6
 

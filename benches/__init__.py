@@ -1,0 +1,1 @@
+"""Testbench post scripts and their readers, run as modules from the project root."""

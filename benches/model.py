@@ -1,0 +1,142 @@
+"""Error model at one corner, with its parameters simulated from the blocks at that corner."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches.decks import Corner, project_deck, read_figures, require, run_deck
+from benches.distortion import cubic_fit, harmonic_dbc
+from benches.ladder_weights import step_weights
+from benches.radix import EDGES, NODES
+from benches.records import read_wrdata
+from benches.sampler import SIGNAL_BIN, held_samples
+from benches.top_plate import (capacitor_parameter_file, kit_mim, ktc_mv, ladder_capacitors, subckt_lines,
+                               top_plate_capacitances)
+from model.adc import Parameters
+from model.conversion import MeasurementError
+from model.figures import evaluate
+from model.spectrum import sfdr_db
+
+SEED = 1
+
+# A 1 ns step limit puts the sampler's numerical floor near -129 dBc at tt
+# (-133 dBc at 250 ps) and HD3 within 1.5 dB of the 250 ps run at -105 dBc,
+# so harmonics near 80 dB stay resolved, in 50 s instead of 130 s.
+SAMPLER_STEP = "1n"
+
+
+def view(netlist, cell):
+    """How the corner's netlist holds a cell, for the source lines."""
+    return f"extracted {cell}" if f"* {cell}, extracted" in netlist else f"{cell} schematic"
+
+
+def simulate_weights(corner):
+    run_deck(corner, "radix", project_deck(corner, "benches/radix.sp", "radix at the corner"))
+    record = read_wrdata(corner.folder / "radix.txt", ["topp", "topn"] + NODES)
+    return step_weights(record["time"], record["topp"] - record["topn"], EDGES)
+
+
+def simulate_preamp(corner):
+    text = project_deck(corner, "benches/preamp_noise.sp", "preamp noise at the corner")
+    log = run_deck(corner, "preamp_noise", text)
+    return require(read_figures(log), ["noise_fast_mv", "gain_lf", "preamp_cm_v"], "preamp_noise")
+
+
+def simulate_latch(corner, common_mode):
+    text = project_deck(corner, "benches/latch_noise.sp", "latch noise at the corner",
+                        replacements=[(".param incm = 1.48", f".param incm = {common_mode:.4f}")])
+    log = run_deck(corner, "latch_noise", text)
+    return require(read_figures(log), ["latch_noise_mv", "latch_integration_ps"], "latch_noise")
+
+
+def simulate_offset(corner):
+    log = run_deck(corner, "comparator", project_deck(corner, "benches/comparator.sp", "comparator at the corner"))
+    return require(read_figures(log), ["offset_mv"], "comparator")[0]
+
+
+def simulate_sampler(corner):
+    text = project_deck(corner, "benches/sampler.sp", "sampler at the corner",
+                        replacements=[("set maxstep = 250p", f"set maxstep = {SAMPLER_STEP}")])
+    run_deck(corner, "sampler", text)
+    return held_samples(corner.folder / "sampler.txt")
+
+
+def sampled_capacitance(corner, netlist):
+    header = corner.header.read_text()
+    parameters = Path(capacitor_parameter_file(header))
+    if not parameters.is_file():
+        raise MeasurementError(f"no kit capacitor parameters at {parameters}")
+    area, growth = kit_mim(header, parameters.read_text())
+    return top_plate_capacitances(ladder_capacitors(subckt_lines(netlist, "ladder"), area, growth))
+
+
+def main():
+    corner = Corner()
+    netlist = corner.netlist.read_text()
+    ladder = view(netlist, "ladder")
+
+    weights = simulate_weights(corner)
+    print(f"weights: radix deck (benches/radix.sp), bit steps in a transient, {ladder}")
+    for k, weight in enumerate(weights, start=1):
+        print(f"w{k}_lsb = {weight:.4f}")
+
+    preamp_noise, gain, common_mode = simulate_preamp(corner)
+    print(f"preamp noise: benches/preamp_noise.sp, .noise in fast mode over the low-frequency gain, "
+          f"{view(netlist, 'preamp')}, an estimate")
+    print(f"preamp_noise_mv = {preamp_noise:.4f}")
+    print(f"preamp_gain = {gain:.4f}")
+
+    latch_input, integration = simulate_latch(corner, common_mode)
+    latch_noise = latch_input / gain
+    print(f"latch noise: benches/latch_noise.sp, .noise of the input stage weighted by its integration time, "
+          f"over the preamp gain, {view(netlist, 'latch')}, an estimate")
+    print(f"latch_integration_ps = {integration:.2f}")
+    print(f"latch_input_noise_mv = {latch_input:.4f}")
+    print(f"latch_noise_mv = {latch_noise:.4f}")
+
+    positive, negative = sampled_capacitance(corner, netlist)
+    ktc = ktc_mv(positive, negative, corner.temperature)
+    print(f"kT/C: capacitors of the {ladder} from the netlist, internal nodes free and driven plates at AC ground, "
+          f"at {corner.temperature:g} C")
+    print(f"top_capacitance_p_ff = {positive * 1e15:.2f}")
+    print(f"top_capacitance_n_ff = {negative * 1e15:.2f}")
+    print(f"ktc_mv = {ktc:.4f}")
+
+    offset = simulate_offset(corner)
+    print(f"offset: comparator deck (benches/comparator.sp), bisection, {view(netlist, 'preamp')} and "
+          f"{view(netlist, 'latch')}, no mismatch in a corner run")
+    print(f"offset_mv = {offset:.4f}")
+
+    held = simulate_sampler(corner)
+    fit = cubic_fit(held, SIGNAL_BIN)
+    print(f"sampler distortion: sampler deck (benches/sampler.sp) with a {SAMPLER_STEP} step limit, "
+          f"{view(netlist, 'sampler')}, cubic fit of the held samples on their fundamental")
+    print(f"a2_per_v = {fit['a2']:.6g}")
+    print(f"a3_per_v2 = {fit['a3']:.6g}")
+    print(f"hd2_dbc = {harmonic_dbc(held, SIGNAL_BIN, 2):.2f}")
+    print(f"hd3_dbc = {harmonic_dbc(held, SIGNAL_BIN, 3):.2f}")
+    print(f"sampler_sfdr_db = {sfdr_db(held, SIGNAL_BIN):.2f}")
+
+    parameters = Parameters(weights, offset_mv=offset, preamp_noise_mv=preamp_noise, latch_noise_mv=latch_noise,
+                            ktc_mv=ktc, distortion=(fit["a2"], fit["a3"]))
+    figures = evaluate(parameters, seed=SEED)
+    print(f"model: calibration and figures with seed {SEED}, parameters above")
+    for name in ("sndr_db", "sndr_code_db", "sfdr_db", "inl_lsb", "dnl_min_lsb"):
+        print(f"{name} = {figures[name]:.3f}")
+    for k, weight in enumerate(figures["fitted_weights"], start=1):
+        print(f"fitted_w{k}_lsb = {weight:.4f}")
+    print(f"fitted_offset_lsb = {figures['fitted_offset_lsb']:.4f}")
+
+    np.savez(corner.folder / "model_plots.npz", weights_lsb=weights, fitted_weights_lsb=figures["fitted_weights"],
+             frequency_hz=figures["frequency_hz"], spectrum_dbfs=figures["spectrum_dbfs"],
+             signal_hz=figures["signal_hz"], codes=figures["codes"], dnl_lsb=figures["dnl_lsb"],
+             inl_lsb=figures["inl_per_code_lsb"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
