@@ -13,9 +13,13 @@ mkdir -p "$work"
 # ABC can hang with a long TMPDIR when TERM is unset or dumb, so it gets /tmp.
 export TMPDIR=/tmp
 
+# Under make test, the jobserver flags of the outer make reach this one, and
+# the stock flow's targets are not safe to build in parallel.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # place and route
 start=$(date +%s)
-if ! (cd "$work" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+if ! (cd "$work" && make -j1 -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
         WORK_HOME="$work" finish) > "$work/flow.log" 2>&1 < /dev/null; then
   tail -n 40 "$work/flow.log"
   echo "flow failed, log in $work/flow.log" >&2

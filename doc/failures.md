@@ -240,3 +240,38 @@ after each rail conversion reads within 2 LSB at every corner (dc_codes). The
 nodes stay inside the rails at the lower rail. Its code 0 0000 0000 differs
 from the sample state only in b1, which we take to be the reason; that was
 not simulated apart. The reset to vcm is kept.
+
+## Controller
+
+**Slow register outputs after routing.** The first routed run of `sar_ctrl`
+gave 2.48 ns from the clock port to the slowest register output at
+ss_n40C_1v60 with the 5% derate. Yosys had mapped the three registers that
+reset to 1 onto flops with a set input (about 1.3 ns clock to Q against
+0.8 ns for `dfrtp_1`), and the resizer had put delay cells in as port
+buffers. Both kinds of cell are now in `DONT_USE_CELLS` of `flow/config.mk`,
+which gives 1.80 ns.
+
+**d_cosim delay shorter than the routed controller.** The converter benches
+ran the controller with a d_cosim delay of 400 ps, while the routed
+controller needs 1.80 ns at the slow Liberty corner, clock tree included. The
+delay in `benches/dc_codes.sp` and `benches/power.sp` is now 1.9 ns. That
+leaves the ladder about 2 ns of the high half cycle to settle, and
+`dc_codes` at ss_cold read the same codes as with 400 ps (2 LSB worst).
+
+## Model
+
+**Ideal 6-bit quantizer off the textbook figure.** The spectrum test of an
+ideal quantizer came out 0.21 dB above 6.02 N + 1.76 dB at 6 bits, against a
+0.2 dB tolerance. The code is right: at few bits the quantization error of a
+coherent sine is not uniform, and the gap grows as N falls (0.49 dB at
+4 bits). The 6-bit case stays in the tests as a listed miss (strict xfail);
+8, 9, 10 and 12 bits pass.
+
+**Agreement on the limit at ff_hot.** The agreement bench reads 1 LSB at
+ff_hot. There the transistors' gain is about 0.4% below what the radix
+weights predict, so level 248 reads 0.5 LSB low and level 8 0.44 LSB high
+with the measured weights, and four levels fall across a code edge. About
+half of the 0.4% is the sampler's own gain (0.9978 at ff_hot against 0.9985
+at tt, from the sampler deck). The agreement model has no sampler gain term,
+so this difference stays. It is within the row, and a difference of two codes
+would need more than 1 LSB of analog error, twice what is seen.
