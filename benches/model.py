@@ -11,8 +11,8 @@ from benches.ladder_weights import step_weights
 from benches.radix import EDGES, NODES
 from benches.records import read_wrdata
 from benches.sampler import SIGNAL_BIN, held_samples
-from benches.top_plate import (capacitor_parameter_file, kit_mim, ktc_mv, ladder_capacitors, subckt_lines,
-                               top_plate_capacitances)
+from benches.netlist import subckt_lines
+from benches.top_plate import capacitor_parameter_file, kit_mim, ktc_mv, ladder_capacitors, top_plate_capacitances
 from model.adc import Parameters
 from model.conversion import MeasurementError
 from model.figures import evaluate

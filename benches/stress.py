@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.netlist import subckt_lines
 from model.conversion import MeasurementError
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.IGNORECASE)
@@ -15,24 +16,10 @@ def mos_terminals(netlist, subckt):
     path = Path(netlist)
     if not path.is_file():
         raise MeasurementError(f"no netlist at {path}")
-    lines = []
-    for raw in path.read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
     devices = {}
-    inside = False
-    for line in lines:
+    for line in subckt_lines(path.read_text(), subckt):
         words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == subckt
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x") and len(words) > 5 and MOS.fullmatch(words[5]):
+        if words[0].lower().startswith("x") and len(words) > 5 and MOS.fullmatch(words[5]):
             devices[words[0].lower()] = tuple(words[1:4])
     if not devices:
         raise MeasurementError(f"{path}: no MOS found in subcircuit {subckt}")

@@ -28,7 +28,7 @@ specification row that cover it in every sign-off run.
        the same at the start and the end of a conversion and drops out.
      - ``dc_codes`` at levels 8 and 248, rows ``dc_codes_typical`` and
        ``dc_codes`` at every corner; ``radix`` measures the weights with the
-       preamplifier held; ``model_agreement`` once the model exists.
+       preamplifier held; ``agreement`` (row ``model_agreement``).
    * - "Nominal weights" was undefined. With schematic weights taken from the
        bare MIM model, the extracted ladder's lower weights fall 4.5% against
        1% for w1, so level 120 reads +4 LSB and level 248 reads +5 LSB.
@@ -84,9 +84,8 @@ specification row that cover it in every sign-off run.
      - The locked rows stay in ``signoff/adc.toml``. The drawn ladder gets its
        own configuration of kind analog, ``signoff/ladder.toml``, run in CI
        with the layout fault aimed at it. The redundancy bar is 0.001 LSB.
-     - ``signoff/ladder.toml`` and the layout fault, both with the ladder
-       layout (not built yet, listed in ``signoff/pending``); rows
-       ``redundancy`` and ``redundancy_mismatch`` now.
+     - ``signoff/ladder.toml`` in CI with its layout fault, and rows
+       ``redundancy`` and ``redundancy_mismatch`` of ``signoff/adc.toml``.
    * - res_high_po grows about 5% from 27 C to 105 C, so at ss_hot the
        preamplifier output common mode is 1.33 V, under a 1.35 V claim that
        was checked only at ss_cold.
@@ -174,8 +173,8 @@ each fix.
      - medium
      - The converter benches run the controller with a d_cosim delay of
        1.9 ns. The ladder then has about 2 ns of the high half cycle to
-       settle, and ``dc_codes`` at ss_cold reads the same 2 LSB worst error
-       as with 400 ps.
+       settle. In the CI run of commit 74c64ae, ``dc_codes`` read the same
+       worst errors and rail codes at every corner as with 400 ps.
      - ``flow`` prints ``clock_to_output_ns``; ``dc_codes`` and ``power``
        at every corner with the 1.9 ns delay.
    * - CI time was dominated by the 400-decision offset ramp of the 16

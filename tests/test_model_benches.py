@@ -7,8 +7,9 @@ from benches.agreement import largest_difference
 from benches.decks import corner_deck, log_problems, read_figures, require
 from benches.distortion import cubic_fit, harmonic_dbc
 from benches.model import view
+from benches.netlist import subckt_lines
 from benches.top_plate import (capacitor_parameter_file, kit_mim, ktc_mv, ladder_capacitors, reduced_capacitance,
-                               spice_number, subckt_lines, top_plate_capacitances)
+                               spice_number, top_plate_capacitances)
 from model.conversion import MeasurementError
 
 C = 100e-15

@@ -7,19 +7,22 @@ preamplifier current cut fourfold (pin `mode` low). Full scale is 1.6 Vppd,
 so one LSB is 6.25 mV, from a 1.71 to 1.89 V supply over -40 to 105 C.
 
 The DAC is a differential C-2C ladder of 100 fF MIM units. It is sized
-sub-binary, so nine decisions cover full scale with some redundancy. The real
-weights of the bits are to be found by a foreground least-squares calibration
-rather than trusted from the sizing. That calibration belongs to the error
-model, which is not built yet, so every figure here uses one table of nominal
-weights. A C-2C ladder keeps the input load at 2C and its area linear in
-the number of bits, but the plate and wiring capacitance on its internal
-nodes moves every radix. Handling that radix error is the point of this
-design.
+sub-binary, so nine decisions cover full scale with some redundancy. A C-2C
+ladder keeps the input load at 2C and its area linear in the number of bits,
+but the plate and wiring capacitance on its internal nodes moves every radix.
+Handling that radix error is the point of this design: the real weights of
+the bits are found by a foreground least-squares calibration rather than
+trusted from the sizing, and the error model in `model/` computes the
+calibrated SNDR, INL and DNL from parameters that block simulations give at
+each corner.
 
 The ladder and its drivers are drawn in Magic (`layout/ladder.tcl`), and
 every converter bench simulates its capacitance-only extraction. The
 sampler, preamplifier and latch are schematics with junction areas and
-estimated wire loads.
+estimated wire loads. The controller is SystemVerilog, run in ngspice
+through d_cosim and Verilator, checked by its own Icarus testbench and
+placed and routed by the kit's stock OpenROAD flow. The datasheet is
+`doc/datasheet.md`.
 
 ## Block diagram
 
@@ -33,17 +36,24 @@ estimated wire loads.
 ## Results
 
 The figures below come from one run of `.ci/run` in a clean clone of commit
-8a7225b with an empty HOME, on 8 cores on 2026-12-20. It took 14.9 minutes
+74c64ae with an empty HOME, on 8 cores on 2026-12-20. It took 13.4 minutes
 of wall time: `signoff run` of `signoff/adc.toml` on 6 cores, with
 `signoff/ladder.toml` and `signoff/crossed.toml` on one core each beside it.
 "Extracted" means that the bench holds the ladder extracted from its layout
 (capacitance only) with the other blocks as schematics; signoff's own table
 calls these rows "met on the schematic" because of the other blocks.
-"Schematic" means that the bench holds no ladder. Worst is the worst of the
-corners that the row runs at.
+"Schematic" means that the bench holds no ladder, "model" that the figure
+comes from the error model with its parameters simulated at the same corner,
+and "routed" that it comes from the controller after the stock flow. Worst
+is the worst of the corners that the row runs at.
 
 | Row | Limit | Worst | Where | Other corners | Source |
 |---|---|---|---|---|---|
+| SNDR after calibration, 4.9 MHz at 10 MS/s | at least 45 dB | 50.12 dB | ss_hot | 50.30 to 50.92 dB | model |
+| INL after calibration | at most 1.0 LSB | 0.676 LSB | ff_hot | 0.505 to 0.649 LSB | model |
+| DNL after calibration, least | above -1 LSB | -0.859 LSB | ss_hot | -0.844 to -0.719 LSB | model |
+| Model against transistors on the 16 DC codes | at most 1 LSB | 1 LSB | ss_hot, ff_hot | 0 at tt and ss_cold | model and extracted |
+| SFDR after calibration (stretch) | at least 55 dB | 71.06 dB | tt | 71.27 to 72.12 dB | model |
 | DC code error, 16 levels and two rail inputs at 10 MS/s, nominal weights | at most 3 LSB | 2 LSB | ss_cold, ss_hot, ff_hot | 0 LSB at tt | extracted |
 | Conversions to the first good code after the supply ramp | at most 2 | 2 | tt, ss_cold, ss_hot | 1 at ff_hot | extracted |
 | Power at 10 MS/s, typical | at most 1.8 mW | 0.397 mW | tt | | extracted |
@@ -57,14 +67,19 @@ corners that the row runs at.
 | Redundancy margin, ladder alone (`signoff/ladder.toml`) | above 0 (0.001 LSB) | 0.129 LSB | ss_cold | 0.130 to 0.201 LSB | extracted |
 | Comparator offset, sigma of 16 mismatch samples (stretch) | none | 4.63 mV | tt | | schematic |
 | Top-plate droop over one slow conversion at 105 C (stretch) | at most 3 mV | 0.006 mV | tt at 105 C | 0.002 mV and up | extracted |
+| Controller testbench, failed checks | 0 | 0 | | | RTL in Icarus |
+| Controller outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
+| Setup slack of the routed controller, 5% derate | at least 0 | 0.536 ns | ss_n40C_1v60 | 0.827 ns at ss_100C_1v60 | routed |
+| Hold slack of the routed controller, 5% derate | at least 0 | 0.209 ns | ff_n40C_1v95 | 0.228 ns at ff_100C_1v95 | routed |
+| Route and antenna violations of the routed controller | 0 | 0 | | | routed |
 
 The drawn ladder passes DRC (Magic's full rules and the kit's KLayout deck)
-and LVS in the same run, and `signoff/ladder.toml` ends SIGNOFF PASS. Its
-layout fault (a shunt unit's met3 plate on the neighbouring node) and the
-converter's ladder fault (a row of section 7's series units moved to
-section 8 in both views) were both caught. `signoff/adc.toml` ends SIGNOFF
-OPEN: every row that can run is met, and the open rows are those of
-`signoff/pending` below.
+and LVS in the same run. All four planted faults were caught: the layout
+fault of `signoff/ladder.toml` (a shunt unit's met3 plate on the
+neighbouring node) by LVS, and in `signoff/adc.toml` the section 7 ladder
+slip by `redundancy`, the section 3 ladder slip by `dnl_cal` through the
+model, and the controller slip by `logic_bench`. All three configurations
+end SIGNOFF PASS.
 
 Other figures of the same run, which no row bounds:
 
@@ -96,6 +111,45 @@ preamplifier held as loads). Weights in LSB, b1 first. The nominal table
 | radix 5 to 8 | 1.86, 1.87, 1.91, 2.06 | 1.85, 1.86, 1.90, 2.06 | 1.85, 1.86, 1.90, 2.06 | 1.88, 1.88, 1.92, 2.07 |
 | least margin (bit 8) | 0.163 | 0.129 | 0.130 | 0.201 |
 | largest deviation from the table | 0 | 1.07 | 1.01 | 1.18 |
+
+### Error model and calibration
+
+The model bench runs at each corner. It simulates the radix deck on the
+extracted ladder, the preamplifier's .noise, a .noise estimate of the latch
+referred through the preamplifier's gain, the comparator offset search and
+the sampler deck, and reads the sampled capacitance from the extracted
+netlist for kT/C. The model then converts a low-frequency sine, fits the
+nine weights and the offset by least squares against the known input,
+measures SNDR and SFDR on a 4.9 MHz record that the fit never saw, and finds
+INL and DNL from a ramp by code density. Each run takes about 1.6 CPU
+minutes. The parameters per corner are in the datasheet; at tt the decision
+noise is 0.34 mV (preamplifier) and 0.26 mV (latch), kT/C 0.13 mV, and the
+sampler's HD3 -106 dBc, so quantization dominates (SNDR 50.7 dB on the
+quarter-LSB word, 47.2 dB on the 8-bit code).
+
+The agreement bench converts the 16 DC levels of `dc_codes` on transistors
+and through the model with the weights that the radix deck measures at the
+same corner, noise-free and with no offset or distortion, both read with
+the nominal table. The codes are equal at tt and ss_cold. At ss_hot one
+level differs by 1 (model 168, transistors 167), and at ff_hot four levels
+do (8, 168, 200 and 248), because the transistors' gain there is about 0.4% below
+what the radix weights predict (see `doc/failures.md`).
+
+### Controller
+
+`sar_ctrl` maps to 147 cells of sky130_fd_sc_hd (26 flops) and is routed at
+8.33 ns by `flow/run.sh` around the stock flow, with its slow and fast
+Liberty corners, then timed in OpenSTA at each Liberty corner alone with a
+5% derate. The comparator's decision is constrained to arrive 5.79 ns after
+the rising edge: the falling edge at 4.17 ns, twice the worst decision time
+that the comparator bench measures at ss_cold (0.66 ns) and 0.3 ns for the
+SR latch. The slowest register output follows the clock port by 1.80 ns at
+ss_n40C_1v60, clock tree included, so the converter benches run the
+controller through d_cosim with a 1.9 ns delay. The Icarus testbench drives
+the controller through its d_cosim wrapper around a behavioural converter
+with the nominal weights, over 400 random inputs, both ends of the range,
+the rails and a reset in mid-conversion, and checks the twelve-cycle
+schedule every cycle.
 
 ### Over-range
 
@@ -142,9 +196,11 @@ ladder), it ended SIGNOFF PASS with a sampler SFDR of 94.2 dB at worst (ss,
 ### Mismatch of the whole converter
 
 `make mismatch` runs `dc_codes` at tt over 8 fixed-seed mismatch samples of
-every block, with the extracted ladder. Run outside CI on commit 8a7225b on
-2026-12-20 (14 minutes on 4 cores), it ended SIGNOFF PASS with a worst code
-error of 2 LSB (sample 8), 1 LSB in six samples and 0 in one. Both rail
+every block, with the extracted ladder. Run outside CI on 2026-12-20 on the
+tree of the commit that follows 74c64ae, with the controller's 1.9 ns
+d_cosim delay (10 minutes on 4 cores), it ended
+SIGNOFF PASS with a worst code error of 2 LSB (sample 8), 1 LSB in six
+samples and 0 in one, as on commit 8a7225b with 400 ps. Both rail
 conversions read 255 and 0 in every sample, and the highest ladder node
 reached 1.89 to 1.94 V. Eight samples say little about the tails. A part at
 3 sigma of comparator offset is about 2.2 LSB off, which on top of the 2 LSB
@@ -181,14 +237,27 @@ nodes up to 0.14 V beyond the supply and 0.12 V below ground for a few
 nanoseconds, which forward-biases the reset gates' junctions; the converter
 recovers within one conversion.
 
-The error model, the calibrated SNDR, INL and DNL, the model's agreement with
-the transistors, and the controller's own benches and flow are not built yet.
-Their rows are open in `signoff/pending` and no figure is given for them here.
+The model and the transistors agree within 1 LSB, the row's limit, at
+ss_hot and ff_hot. At ff_hot the transistors' gain is about 0.4% below the
+radix weights' prediction, half of it the sampler's own gain, which the
+agreement model does not carry.
+
+The routed controller needs 1.80 ns from its clock port to the slowest
+register output at the kit's slow Liberty corner (1.60 V, against the plan's
+0.5 ns), which leaves the ladder about 2 ns of the 4.17 ns high half cycle to
+settle in fast mode. The DC rows hold with that delay at every corner.
+
+The model's noise figures are .noise estimates of clocked circuits, and the
+latch estimate sits on the high side. One case of our own tests is a listed
+miss, which does not fail CI: an ideal 6-bit quantizer reads 0.21 dB above
+6.02 N + 1.76 dB through the spectrum code, against a 0.2 dB tolerance
+(`tests/test_model_figures.py`, see `doc/failures.md`).
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of the project's kind
-(Debian with ngspice 45, Verilator, Magic, Netgen, KLayout, the sky130A PDK
+(Debian with ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with its
+flow scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, the sky130A PDK
 under `$PDK_ROOT` and `signoff` on the PATH):
 
 ```
@@ -206,6 +275,7 @@ system tools and runs `make test`.
 | `make layout` | draws the ladder into `build/layout/` (the .mag tree and a GDS) |
 | `make weights` | rewrites `benches/nominal_weights.txt` from the radix bench at tt on the extracted ladder |
 | `make picture` | redraws `doc/ladder_layout.png` from the GDS |
+| `make plots` | redraws the datasheet's plots from a signoff run of `signoff/adc.toml` (`RUN=build/signoff/adc`) |
 | `make mismatch` | `dc_codes` at tt over 8 mismatch samples of the whole converter (`sweeps/mismatch.toml`), outside CI |
 | `make crossed` | the sampler bench and the short benches at the crossed corners (`sweeps/crossed_long.toml`), outside CI |
 
@@ -220,6 +290,14 @@ system tools and runs `make test`.
 | comparator | `cells/comparator.spice` | preamp, latch, kit NOR2 SR latch and latch clock gate |
 | adc_core | `cells/adc_core.spice` | the blocks above with the `hold` delay and wire loads |
 | sar_ctrl | `rtl/sar_ctrl.sv` | twelve-cycle SAR controller, run in ngspice through d_cosim and Verilator |
+
+| Part | Files | Content |
+|---|---|---|
+| error model | `model/` | conversion arithmetic, spectrum, behavioural converter with its errors, least-squares calibration, code-density INL and DNL |
+| model benches | `benches/model.py`, `benches/agreement.py` | block simulations at a corner, then the model's figures or its codes against the transistors' |
+| controller testbench | `tb/` | self-checking Icarus testbench and reset test |
+| controller flow | `flow/` | the stock OpenROAD flow on sky130hd at 8.33 ns, then OpenSTA at each Liberty corner |
+| datasheet | `doc/datasheet.md`, `doc/plots.py` | every figure with its source, and the plots |
 
 The ladder has 2 shunt units and 6 series units in every section and a
 4-unit termination to vcm. Each section-1 shunt carries a 2 x 2 um trim,
@@ -260,23 +338,16 @@ yet.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/adc.toml` | models | every row of the specification at the four locked corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 105 C; ff at 1.89 V and 105 C), the mismatch samples and the ladder fault planted in both views |
+| `signoff/adc.toml` | models | every row of the specification at the four locked corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 105 C; ff at 1.89 V and 105 C), the mismatch samples, the model, the controller's testbench and flow, and three faults (two ladder slips planted in both views, one controller slip) |
 | `signoff/ladder.toml` | analog | the drawn ladder alone: DRC, LVS, extraction, the redundancy of the extracted ladder at the four corners, and a layout fault |
 | `signoff/crossed.toml` | models | the short block benches at ten crossed corners, with limits of its own |
 
-The open items at the CI run above:
+At the CI run above, `signoff/pending` held one item of our own, which no
+check reads:
 
 ```
-adc:spec:sndr_cal            the error model (model bench, numpy and scipy) is not built yet
-adc:spec:inl_cal             the error model is not built yet
-adc:spec:dnl_cal             the error model is not built yet
-adc:spec:model_agreement     the error model and the agreement bench are not built yet
-adc:spec:logic_bench         the controller's self-checking Icarus bench around the model is not built yet
-adc:spec:logic_reset         the controller's Icarus reset test is not built yet
-adc:spec:flow_setup          the controller's OpenROAD flow script is not built yet
-adc:spec:flow_hold           the controller's OpenROAD flow script is not built yet
-adc:spec:flow_route          the controller's OpenROAD flow script is not built yet
-fault_model                  the second circuit fault, which must move a figure of the model, comes with the model
-fault_logic                  the logic fault comes with the controller's own bench
-datasheet                    the datasheet with every figure marked model, schematic or extracted comes with the model
+datasheet                    the datasheet with every figure marked model, schematic or extracted is written from the CI run of the model
 ```
+
+The next commit added the datasheet, `doc/datasheet.md`, with its plots
+from that run, and the list now has no entries.

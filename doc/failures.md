@@ -255,8 +255,17 @@ which gives 1.80 ns.
 ran the controller with a d_cosim delay of 400 ps, while the routed
 controller needs 1.80 ns at the slow Liberty corner, clock tree included. The
 delay in `benches/dc_codes.sp` and `benches/power.sp` is now 1.9 ns. That
-leaves the ladder about 2 ns of the high half cycle to settle, and
-`dc_codes` at ss_cold read the same codes as with 400 ps (2 LSB worst).
+leaves the ladder about 2 ns of the high half cycle to settle. `dc_codes`
+read the same worst errors and rail codes as with 400 ps, first at ss_cold
+alone and then at every corner in the CI run of commit 74c64ae.
+
+**Flow bench failing only under `make test`.** Run alone, the flow bench
+routed the controller. In the first CI run it stopped at the floorplan with
+"No rule to make target 2_1_floorplan.sdc". `make test` runs the
+configurations with `--jobs`, the stock flow's make inherited that through
+MAKEFLAGS, and its targets are not safe to build in parallel. `flow/run.sh`
+now clears MAKEFLAGS and runs the flow with `-j1`; under a parallel outer
+make it routes as it does alone.
 
 ## Model
 
