@@ -1,13 +1,11 @@
 """Model against transistors on the 16 DC levels at one corner."""
 
-import sys
-
 import numpy as np
 
 from benches.dc_codes import LEVELS, NOMINAL_WEIGHTS, conversion_codes, conversion_plan, record_names
 from benches.decks import Corner, project_deck, run_deck
 from benches.model import simulate_weights, view
-from benches.records import read_wrdata
+from benches.records import read_wrdata, run_post
 from model.adc import Parameters, convert
 from model.conversion import MeasurementError, code8, estimate, ideal_level_volts, read_weights
 
@@ -60,8 +58,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"agreement: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("agreement", main)

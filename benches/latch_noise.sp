@@ -60,6 +60,7 @@ repeat 20
 end
 echo "latch_clock_v = $middle"
 echo "latch_first_v = $&firstcm"
+echo "latch_half_v = $half"
 
 * density at the input, weighted and integrated
 noise v(xlatch.firstp, xlatch.firstn) vinputp dec 20 1k 100G

@@ -1,6 +1,5 @@
 """Error model at one corner, with its parameters simulated from the blocks at that corner."""
 
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +8,7 @@ from benches.decks import Corner, project_deck, read_figures, require, run_deck
 from benches.distortion import cubic_fit, harmonic_dbc
 from benches.ladder_weights import step_weights
 from benches.radix import EDGES, NODES
-from benches.records import read_wrdata
+from benches.records import read_wrdata, run_post
 from benches.sampler import SIGNAL_BIN, held_samples
 from benches.netlist import subckt_lines
 from benches.top_plate import capacitor_parameter_file, kit_mim, ktc_mv, ladder_capacitors, top_plate_capacitances
@@ -24,6 +23,7 @@ SEED = 1
 # (-133 dBc at 250 ps) and HD3 within 1.5 dB of the 250 ps run at -105 dBc,
 # so harmonics near 80 dB stay resolved, in 50 s instead of 130 s.
 SAMPLER_STEP = "1n"
+LATCH_SETTLE_V = 0.01
 
 
 def view(netlist, cell):
@@ -47,7 +47,12 @@ def simulate_latch(corner, common_mode):
     text = project_deck(corner, "benches/latch_noise.sp", "latch noise at the corner",
                         replacements=[(".param incm = 1.48", f".param incm = {common_mode:.4f}")])
     log = run_deck(corner, "latch_noise", text)
-    return require(read_figures(log), ["latch_noise_mv", "latch_integration_ps"], "latch_noise")
+    noise, integration, first, half = require(read_figures(log), ["latch_noise_mv", "latch_integration_ps",
+                                                                  "latch_first_v", "latch_half_v"], "latch_noise")
+    # The clock search can end at a rail without finding the operating point.
+    if abs(first - half) > LATCH_SETTLE_V:
+        raise MeasurementError(f"latch first stage at {first:.3f} V after the clock search, not at {half:.3f} V")
+    return noise, integration
 
 
 def simulate_offset(corner):
@@ -135,8 +140,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post("model", main)
