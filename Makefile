@@ -31,14 +31,21 @@ $(COSIM): $(RTL)
 	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
-# The drawn ladder, as a .mag tree and a GDS under build/layout
+# The drawn blocks, as one .mag tree and a GDS each under build/layout.
+# Generated devices are named by a hash of their parameters, so the blocks
+# share them.
 PYTHON_EXE ?= python3
+DRAWN := $(basename $(notdir $(wildcard $(addprefix layout/,$(addsuffix .tcl,ladder sampler preamp latch)))))
 .PHONY: layout picture plots
 layout:
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		layout/ladder.tcl > build/layout/magic.log 2>&1 < /dev/null
-	test -f build/layout/mag/ladder.mag -a -f build/layout/ladder.gds || { cat build/layout/magic.log; exit 1; }
+	@for block in $(DRAWN); do \
+		echo "drawing $$block"; \
+		magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+			layout/$$block.tcl > build/layout/$$block.log 2>&1 < /dev/null; \
+		test -f build/layout/mag/$$block.mag -a -f build/layout/$$block.gds \
+			|| { cat build/layout/$$block.log; exit 1; }; \
+	done
 
 picture: layout
 	$(PYTHON_EXE) layout/plot_ladder.py build/layout/ladder.gds doc/ladder_layout.png

@@ -102,5 +102,10 @@ meas tran preamp_cm_slow_v avg commonmode from=333n to=416n
 echo "preamp_cm_slow_v = $&preamp_cm_slow_v"
 .endc
 
+* The comparator level and its leaves. Where signoff supplies a leaf itself,
+* it drops the deck's copy, so the leaf files matter only where a block is
+* judged alone.
 .include cells/comparator.spice
+.include cells/preamp.spice
+.include cells/latch.spice
 .end

@@ -48,5 +48,10 @@ let noise_fast_mv = onoise_total / $gain * 1e3
 echo "noise_fast_mv = $&noise_fast_mv"
 .endc
 
+* The comparator level and its leaves. Where signoff supplies a leaf itself,
+* it drops the deck's copy, so the leaf files matter only where a block is
+* judged alone.
 .include cells/comparator.spice
+.include cells/preamp.spice
+.include cells/latch.spice
 .end

@@ -51,4 +51,11 @@ tran 20p 10260n 0 $maxstep uic
 wrdata sampler.txt v(topp) v(topn) v(sample) v(vdd)
 .endc
 
+* Neighbours from their schematics. Where signoff supplies a cell itself, it
+* drops the deck's copy, so these lines matter only where the sampler is
+* judged alone.
+.include cells/ladder.spice
+.include cells/preamp.spice
+.include cells/latch.spice
+
 .end

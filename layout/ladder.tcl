@@ -3,7 +3,7 @@
 set outdir build/layout/mag
 file mkdir $outdir
 cd $outdir
-file delete {*}[glob -nocomplain *.mag] ../ladder.gds
+file delete ladder.mag ../ladder.gds
 drc off
 snap internal
 
