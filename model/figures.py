@@ -22,16 +22,37 @@ TEST_PERIODS = 2007
 TEST_VOLTS = FULL_SCALE_VOLTS * 10 ** (-0.5 / 20)
 
 RAMP_HITS = 64
-RAMP_END_LSB = 130
+# The ramp runs 10% past the calibrated range on each side, so a calibration
+# whose gain is a few percent off still drives both end codes.
+RAMP_MARGIN = 1.1
 
 
 def sine(samples, periods, amplitude):
     return amplitude * np.sin(2 * np.pi * periods * np.arange(samples) / samples)
 
 
-def ramp():
-    steps = np.arange(2 * RAMP_END_LSB * RAMP_HITS) + 0.5
-    return (steps / RAMP_HITS - RAMP_END_LSB) * LSB_VOLTS
+def ramp_end_lsb(weights):
+    """Half-span of the code-density ramp, past both ends of the range that the weights give."""
+    weights = np.asarray(weights, dtype=float)
+    low = weights[0] - weights[-1] / 2
+    high = weights[1:].sum() + weights[-1] / 2
+    return RAMP_MARGIN * max(low, high, 128.0)
+
+
+def ramp(end_lsb):
+    steps = np.arange(int(np.ceil(2 * end_lsb * RAMP_HITS))) + 0.5
+    return (steps / RAMP_HITS - end_lsb) * LSB_VOLTS
+
+
+def ramp_codes(parameters, weights, rng):
+    """8-bit codes of the code-density ramp, read with the given weights."""
+    volts = ramp(ramp_end_lsb(weights))
+    return code8(estimate(convert(volts, parameters, rng), weights))
+
+
+def linearity(parameters, weights, rng):
+    """Code-density DNL and INL of the 8-bit codes read with the given weights."""
+    return code_density(ramp_codes(parameters, weights, rng))
 
 
 def spectrum_dbfs(words):
@@ -55,7 +76,7 @@ def evaluate(parameters, seed=1):
     words = code10(x)
 
     # code density on the calibrated 8-bit codes
-    codes = code8(estimate(convert(ramp(), parameters, rng), weights))
+    codes = ramp_codes(parameters, weights, rng)
     dnl, inl = code_density(codes)
 
     return {
@@ -69,6 +90,8 @@ def evaluate(parameters, seed=1):
         "signal_hz": TEST_PERIODS * SAMPLE_RATE / TEST_SAMPLES,
         "frequency_hz": np.arange(TEST_SAMPLES // 2 + 1) * SAMPLE_RATE / TEST_SAMPLES,
         "spectrum_dbfs": spectrum_dbfs(words),
+        "words": words,
+        "ramp_codes": codes,
         "codes": np.arange(1, 255),
         "dnl_lsb": dnl,
         "inl_per_code_lsb": inl,

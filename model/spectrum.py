@@ -6,7 +6,11 @@ from model.conversion import MeasurementError
 
 
 def power_spectrum(samples):
-    """One-sided power per bin of a real record, DC removed, no window."""
+    """One-sided power per bin of a real record, DC removed, no window.
+
+    Every bin between DC and Nyquist folds its negative-frequency twin into
+    itself, the Nyquist bin of an even record has no twin, so it counts half.
+    """
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or len(samples) < 8:
         raise MeasurementError("a record needs at least eight samples")
@@ -14,6 +18,8 @@ def power_spectrum(samples):
         raise MeasurementError("record holds a non-finite sample")
     spectrum = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
     spectrum[0] = 0.0
+    if len(samples) % 2 == 0:
+        spectrum[-1] /= 2
     return spectrum
 
 

@@ -3,7 +3,7 @@ import pytest
 
 from model.adc import Parameters, convert
 from model.conversion import code10, estimate
-from model.figures import TEST_PERIODS, TEST_SAMPLES, TEST_VOLTS, evaluate, sine
+from model.figures import TEST_PERIODS, TEST_SAMPLES, TEST_VOLTS, evaluate, linearity, ramp, ramp_end_lsb, sine
 from model.spectrum import sndr_db
 
 BINARY = [128, 64, 32, 16, 8, 4, 2, 1, 0.5]
@@ -93,3 +93,25 @@ def test_wrong_table_fails_the_sndr_row():
     assert reconstructed_sndr(NOMINAL) > 50
     assert reconstructed_sndr(off_by_two) < 45
     assert reconstructed_sndr(swapped) < 45
+
+
+def test_ramp_spans_the_calibrated_range():
+    assert ramp_end_lsb(NOMINAL) == pytest.approx(1.1 * (NOMINAL[1:].sum() + NOMINAL[-1] / 2))
+    heavy = NOMINAL.copy()
+    heavy[0] = 160
+    assert ramp_end_lsb(heavy) == pytest.approx(1.1 * (160 - NOMINAL[-1] / 2))
+    assert ramp_end_lsb(BINARY) == pytest.approx(1.1 * 128)
+    volts = ramp(140.0)
+    assert len(volts) == 2 * 140 * 64
+    assert volts[0] == pytest.approx(-140 * 1.6 / 256, rel=1e-3)
+    assert volts[-1] == pytest.approx(140 * 1.6 / 256, rel=1e-3)
+
+
+@pytest.mark.parametrize("scale", [0.97, 1.03])
+def test_calibration_a_few_percent_off_still_gives_linearity(scale):
+    # A fixed ramp to 130 LSB left code 255 empty with weights 3% low. A
+    # scale error moves no code width beyond the ladder's own 0.79 LSB step.
+    dnl, inl = linearity(Parameters(NOMINAL), scale * NOMINAL, np.random.default_rng(1))
+    assert len(dnl) == 254
+    assert dnl.min() > -0.8
+    assert np.abs(inl).max() < 0.9

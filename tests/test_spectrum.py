@@ -30,6 +30,20 @@ def test_sndr_sums_every_spur():
     assert sndr_db(record, BIN) == pytest.approx(40 - 10 * np.log10(2), abs=0.01)
 
 
+def test_nyquist_tone_counts_once():
+    # 100 sin at bin 2007 of 4096 against a unit tone at Nyquist: 5000 to 1
+    n = np.arange(4096)
+    record = 100 * np.sin(2 * np.pi * 2007 * n / 4096) + np.cos(np.pi * n)
+    assert sndr_db(record, 2007) == pytest.approx(36.99, abs=0.005)
+    assert sfdr_db(record, 2007) == pytest.approx(36.99, abs=0.005)
+
+
+def test_odd_record_has_no_nyquist_bin():
+    n = np.arange(101)
+    record = 100 * np.sin(2 * np.pi * 49 * n / 101) + np.sin(2 * np.pi * 50 * n / 101)
+    assert sndr_db(record, 49) == pytest.approx(40.0, abs=0.005)
+
+
 def test_missing_or_garbled_records_fail():
     with pytest.raises(MeasurementError):
         sfdr_db([], BIN)
