@@ -48,7 +48,9 @@ layout:
 	done
 
 picture: layout
-	$(PYTHON_EXE) layout/plot_ladder.py build/layout/ladder.gds doc/ladder_layout.png
+	@for block in $(DRAWN); do \
+		$(PYTHON_EXE) layout/plot_block.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 # Datasheet plots from the last signoff run of the converter
 RUN ?= build/signoff/adc

@@ -71,14 +71,19 @@ def print_range(label, time, nodes, start, stop):
     return low, high
 
 
-def conversion_codes(record):
-    """8-bit codes of every planned conversion in a record, reconstructed with the nominal weights."""
+def conversion_estimates(record):
+    """Input estimates in LSB of every planned conversion in a record, with the nominal weights."""
     bits = np.column_stack([record[f"d{k}"] for k in range(1, 10)])
     words = words_from_waveform(record["time"], record["valid"], bits, 0.5 * record["vdd"].max())
     plan = conversion_plan()
     if len(words) != len(plan):
         raise MeasurementError(f"{len(words)} conversions in the record, expected {len(plan)}")
-    return code8(estimate(words, read_weights(NOMINAL_WEIGHTS)))
+    return estimate(words, read_weights(NOMINAL_WEIGHTS))
+
+
+def conversion_codes(record):
+    """8-bit codes of every planned conversion in a record, reconstructed with the nominal weights."""
+    return code8(conversion_estimates(record))
 
 
 def main():

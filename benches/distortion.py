@@ -6,8 +6,8 @@ from model.conversion import MeasurementError
 from model.spectrum import power_spectrum
 
 
-def fundamental(samples, signal_bin):
-    """The record's own fundamental, fitted as a sine and cosine at the signal bin, without DC."""
+def fundamental_terms(samples, signal_bin):
+    """Cosine and sine amplitudes of the record's fundamental, fitted with DC, and its time basis."""
     samples = np.asarray(samples, dtype=float)
     count = len(samples)
     if not 0 < signal_bin < count / 2:
@@ -15,7 +15,13 @@ def fundamental(samples, signal_bin):
     phase = 2 * np.pi * signal_bin * np.arange(count) / count
     basis = np.column_stack([np.ones(count), np.cos(phase), np.sin(phase)])
     coefficients = np.linalg.lstsq(basis, samples, rcond=None)[0]
-    return basis[:, 1:] @ coefficients[1:]
+    return coefficients[1:], basis[:, 1:]
+
+
+def fundamental(samples, signal_bin):
+    """The record's own fundamental, fitted as a sine and cosine at the signal bin, without DC."""
+    terms, basis = fundamental_terms(samples, signal_bin)
+    return basis @ terms
 
 
 def cubic_fit(samples, signal_bin):
@@ -34,6 +40,19 @@ def cubic_fit(samples, signal_bin):
     if c1 <= 0:
         raise MeasurementError(f"the fit's gain is {c1:g}, not positive")
     return {"c0": c0, "c1": c1, "c2": c2, "c3": c3, "a2": c2 / c1 ** 2, "a3": c3 / c1 ** 3}
+
+
+def input_gain(samples, signal_bin, input_peak):
+    """Linear gain g of the held voltage g v + a2 (g v)^2 + a3 (g v)^3 over an input v of the given peak.
+
+    The cubic fit's c1 scales the record's own fundamental, which a3 has
+    already compressed, back to the linear term.
+    """
+    if not (np.isfinite(input_peak) and input_peak > 0):
+        raise MeasurementError(f"input peak must be positive, got {input_peak}")
+    fit = cubic_fit(samples, signal_bin)
+    terms, _ = fundamental_terms(samples, signal_bin)
+    return float(fit["c1"] * np.hypot(*terms)) / input_peak
 
 
 def harmonic_dbc(samples, signal_bin, order):

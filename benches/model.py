@@ -5,11 +5,11 @@ from pathlib import Path
 import numpy as np
 
 from benches.decks import Corner, project_deck, read_figures, require, run_deck
-from benches.distortion import cubic_fit, harmonic_dbc
+from benches.distortion import cubic_fit, harmonic_dbc, input_gain
 from benches.ladder_weights import step_weights
 from benches.radix import EDGES, NODES
 from benches.records import read_wrdata, run_post
-from benches.sampler import SIGNAL_BIN, held_samples
+from benches.sampler import INPUT_PEAK_V, SIGNAL_BIN, held_samples
 from benches.netlist import subckt_lines
 from benches.top_plate import capacitor_parameter_file, kit_mim, ktc_mv, ladder_capacitors, top_plate_capacitances
 from model.adc import Parameters
@@ -117,6 +117,8 @@ def main():
     fit = cubic_fit(held, SIGNAL_BIN)
     print(f"sampler distortion: sampler deck (benches/sampler.sp) with a {SAMPLER_STEP} step limit, "
           f"{view(netlist, 'sampler')}, cubic fit of the held samples on their fundamental")
+    gain = input_gain(held, SIGNAL_BIN, INPUT_PEAK_V)
+    print(f"sampler_gain = {gain:.5f}")
     print(f"a2_per_v = {fit['a2']:.6g}")
     print(f"a3_per_v2 = {fit['a3']:.6g}")
     print(f"hd2_dbc = {harmonic_dbc(held, SIGNAL_BIN, 2):.2f}")
@@ -124,7 +126,7 @@ def main():
     print(f"sampler_sfdr_db = {sfdr_db(held, SIGNAL_BIN):.2f}")
 
     parameters = Parameters(weights, offset_mv=offset, preamp_noise_mv=preamp_noise, latch_noise_mv=latch_noise,
-                            ktc_mv=ktc, distortion=(fit["a2"], fit["a3"]))
+                            ktc_mv=ktc, distortion=(fit["a2"], fit["a3"]), gain=gain)
     figures = evaluate(parameters, seed=SEED)
     print(f"model: calibration and figures with seed {SEED}, parameters above")
     for name in ("sndr_db", "sndr_code_db", "sfdr_db", "inl_lsb", "dnl_min_lsb"):

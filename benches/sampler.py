@@ -6,12 +6,15 @@ from pathlib import Path
 import numpy as np
 
 from benches.records import read_wrdata, run_post
+from benches.distortion import input_gain
 from model.conversion import MeasurementError
 from model.spectrum import sample_at, sfdr_db, sndr_db
 
 SAMPLES = 100
 SIGNAL_BIN = 49
 READ_DELAY = 5e-9
+# the deck's two 0.4 V sines in opposite phase
+INPUT_PEAK_V = 0.8
 
 
 def falling_edges(time, signal, threshold):
@@ -39,6 +42,7 @@ def main():
     print(f"held_peak_v = {np.abs(held).max():.4f}")
     print(f"sndr_db = {sndr_db(held, SIGNAL_BIN):.2f}")
     print(f"sfdr_db = {sfdr_db(held, SIGNAL_BIN):.2f}")
+    print(f"gain = {input_gain(held, SIGNAL_BIN, INPUT_PEAK_V):.5f}")
 
 
 if __name__ == "__main__":

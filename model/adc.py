@@ -13,8 +13,9 @@ class Parameters:
     """One corner of the converter.
 
     Weights are in LSB, b1 first. Noise figures are rms and input referred,
-    the offset is the input at which the comparator trips, and distortion
-    holds (a2 in 1/V, a3 in 1/V^2) of the sampler.
+    the offset is the input at which the comparator trips, gain is the
+    sampler's held voltage over its input, and distortion holds (a2 in 1/V,
+    a3 in 1/V^2) of the held voltage.
     """
 
     weights: tuple
@@ -23,6 +24,7 @@ class Parameters:
     latch_noise_mv: float = 0.0
     ktc_mv: float = 0.0
     distortion: tuple = (0.0, 0.0)
+    gain: float = 1.0
 
     def __post_init__(self):
         weights = tuple(float(weight) for weight in np.ravel(self.weights))
@@ -34,6 +36,8 @@ class Parameters:
         noises = (self.preamp_noise_mv, self.latch_noise_mv, self.ktc_mv)
         if not all(math.isfinite(noise) and noise >= 0 for noise in noises) or not math.isfinite(self.offset_mv):
             raise MeasurementError("offset and noise must be finite, and noise not negative")
+        if not (math.isfinite(self.gain) and self.gain > 0):
+            raise MeasurementError(f"sampler gain must be positive, got {self.gain}")
         object.__setattr__(self, "weights", weights)
         object.__setattr__(self, "distortion", distortion)
 
@@ -45,7 +49,8 @@ class Parameters:
 def held(volts, parameters, rng):
     """Differential voltage held on the top plates, in volts."""
     a2, a3 = parameters.distortion
-    distorted = volts + a2 * volts**2 + a3 * volts**3
+    linear = parameters.gain * volts
+    distorted = linear + a2 * linear**2 + a3 * linear**3
     return distorted + rng.normal(0.0, parameters.ktc_mv * 1e-3, volts.shape)
 
 

@@ -61,7 +61,25 @@ def test_sampler_distortion_terms():
     assert held(np.array([0.5, -0.5]), parameters, rng()).tolist() == pytest.approx([0.575, -0.525])
 
 
+def test_sampler_gain_comes_before_the_distortion():
+    assert held(np.array([0.4, -0.4]), Parameters(NOMINAL, gain=0.5), rng()).tolist() == pytest.approx([0.2, -0.2])
+    parameters = Parameters(NOMINAL, distortion=(0.1, 0.4), gain=0.5)
+    assert held(np.array([1.0, -1.0]), parameters, rng()).tolist() == pytest.approx([0.575, -0.525])
+
+
+def test_sampler_gain_moves_the_codes():
+    # 1% low gain at 100 LSB reads one LSB low
+    volts = np.array([100.5 * 1.6 / 256])
+    high = convert(volts, Parameters(BINARY), rng())
+    low = convert(volts, Parameters(BINARY, gain=0.99), rng())
+    assert estimate(high, BINARY)[0] == 100.25
+    assert estimate(low, BINARY)[0] == 99.25
+
+
 @pytest.mark.parametrize("fields", [
+    {"weights": NOMINAL, "gain": 0.0},
+    {"weights": NOMINAL, "gain": -1.0},
+    {"weights": NOMINAL, "gain": np.nan},
     {"weights": NOMINAL[:8]},
     {"weights": NOMINAL[:8] + [-0.8]},
     {"weights": NOMINAL[:8] + [np.nan]},

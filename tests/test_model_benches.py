@@ -5,7 +5,7 @@ import pytest
 
 from benches.agreement import largest_difference
 from benches.decks import corner_deck, log_problems, read_figures, require
-from benches.distortion import cubic_fit, harmonic_dbc
+from benches.distortion import cubic_fit, harmonic_dbc, input_gain
 from benches.model import view
 from benches.netlist import subckt_lines
 from benches.top_plate import (capacitor_parameter_file, kit_mim, ktc_mv, ladder_capacitors, reduced_capacitance,
@@ -201,6 +201,24 @@ def test_cubic_fit_of_a_scaled_record_keeps_a2_a3_in_volts():
     assert fit["a3"] == pytest.approx(-2e-3, abs=1e-9)
 
 
+@pytest.mark.parametrize("gain", [0.996, 1.004])
+def test_input_gain_reads_the_fundamental(gain):
+    # offset and distortion move neither the fundamental nor the gain
+    assert input_gain(held_record(2e-3, -5e-3, amplitude=0.8 * gain), SIGNAL_BIN, 0.8) == pytest.approx(gain, abs=1e-9)
+    assert input_gain(held_record(0.0, 0.0, amplitude=0.4 * gain), SIGNAL_BIN, 0.4) == pytest.approx(gain, abs=1e-9)
+
+
+def test_garbled_gain_records_fail():
+    with pytest.raises(MeasurementError):
+        input_gain(held_record(0.0, 0.0), SIGNAL_BIN, 0.0)
+    with pytest.raises(MeasurementError):
+        input_gain(held_record(0.0, 0.0), 60, 0.8)
+    record = held_record(0.0, 0.0)
+    record[3] = np.inf
+    with pytest.raises(MeasurementError):
+        input_gain(record, SIGNAL_BIN, 0.8)
+
+
 def test_harmonics_fold_into_the_first_zone():
     phase = 2 * np.pi * np.arange(SAMPLES) / SAMPLES
     record = np.cos(SIGNAL_BIN * phase) + 1e-2 * np.cos(2 * SIGNAL_BIN * phase) + 1e-3 * np.cos(3 * SIGNAL_BIN * phase)
@@ -233,6 +251,8 @@ def test_largest_difference_either_way():
     assert largest_difference([8, 248, 24], [8, 246, 25]) == 2
     assert largest_difference([8, 246, 25], [8, 248, 24]) == 2
     assert largest_difference([10, 20], [11, 20]) == 1
+    assert largest_difference([1.25, -3.5], [1.0, -3.0]) == 0.5
+    assert largest_difference([1.0, -3.0], [1.25, -3.5]) == 0.5
     with pytest.raises(MeasurementError):
         largest_difference([1, 2], [1])
     with pytest.raises(MeasurementError):
