@@ -9,12 +9,11 @@ set_timing_derate -late 1.05
 
 # comparator decision
 # The latch fires at the falling edge and may take twice the comparator
-# bench's worst decision time at ss_cold, then the SR latch. The worst is
-# decision_slow_ns (0.66 ns, against 0.56 ns for decision_fast_ns), on the
-# schematic with wire loads. Rounded up to 10 ps. A decision never changes
-# before the falling edge, which sets the hold bound.
-set comparator_decision_ns 0.66
-set comparator_source "comparator bench, decision_slow_ns at ss_cold, schematic with wire loads"
+# bench's worst decision time at ss_cold, then the SR latch. flow/run.sh
+# simulates that time on the drawn preamplifier and latch and writes it, with
+# its source, to the file named by DECISION_TCL. Rounded up to 10 ps. A
+# decision never changes before the falling edge, which sets the hold bound.
+source $::env(DECISION_TCL)
 set sr_latch_ns 0.3
 set decision_input_ns [expr {ceil(100.0 * ($period / 2 + 2 * $comparator_decision_ns + $sr_latch_ns)) / 100.0}]
 set_input_delay -clock clk -max $decision_input_ns [get_ports decision]

@@ -17,6 +17,15 @@ export TMPDIR=/tmp
 # the stock flow's targets are not safe to build in parallel.
 unset MAKEFLAGS MFLAGS MAKELEVEL
 
+# comparator decision time at ss_cold, for the SDC
+export DECISION_TCL="$work/decision.tcl"
+(cd "$root" && python3 -m benches.decision "$DECISION_TCL") > "$work/decision.log" 2>&1 < /dev/null || {
+  cat "$work/decision.log"
+  echo "decision time failed, log in $work/decision.log" >&2
+  exit 1
+}
+cat "$work/decision.log"
+
 # place and route
 start=$(date +%s)
 if ! (cd "$work" && make -j1 -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
