@@ -103,10 +103,4 @@ Xmodebarp modebar mode vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as
 Xmodepass ibias mode biasfast vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmodeoff biasfast modebar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* wire loads: 2 fF on each output, 1 fF on each pair gate
-Cwireoutp outp vss 2f
-Cwireoutn outn vss 2f
-Cwiregatep gatep vss 1f
-Cwiregaten gaten vss 1f
-
 .ends preamp

@@ -1,0 +1,340 @@
+# Preamplifier: LVT pair quad, res_high_po loads, tail array and hold logic, drawn in Magic from the kit's generators
+
+set outdir build/layout/mag
+file mkdir $outdir
+cd $outdir
+file delete preamp.mag ../preamp.gds
+drc off
+snap internal
+
+# Drawing helpers, in um
+proc rect {layer x1 y1 x2 y2} {
+    lassign [lsort -real [list $x1 $x2]] x1 x2
+    lassign [lsort -real [list $y1 $y2]] y1 y2
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+proc via1 {x y} { square metal1 $x $y 0.32; square metal2 $x $y 0.32; square via1 $x $y 0.26 }
+proc via2 {x y} { square metal2 $x $y 0.45; square metal3 $x $y 0.45; square via2 $x $y 0.28 }
+proc via3 {x y} { square metal3 $x $y 0.5; square metal4 $x $y 0.5; square via3 $x $y 0.32 }
+proc place {cell name x y {orientation 0}} {
+    box values 0 0 0 0
+    getcell $cell $orientation child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    identify $name
+}
+proc pin {name layer x y index} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+    if {$index > 0} { port make $index }
+}
+
+# Generated transistors, one cell for each size. Offsets from the cell centre
+# follow the generator with topc 1 botc 0: the ring's centre line sits hx and
+# hy out, the gate pads 0.51 um (0.515 um in a PMOS) below the top ring line,
+# and the source and drain strips start 0.475 um above the bottom one.
+proc mos {type w l nf} {
+    set key $type/$w/$l/$nf
+    if {![info exists ::mos($key)]} {
+        set device [dict get {n nfet_01v8 p pfet_01v8 nlvt nfet_01v8_lvt plvt pfet_01v8_lvt} $type]
+        set ::mos($key) [magic::gencell_makecell sky130::sky130_fd_pr__$device w $w l $l nf $nf topc 1 botc 0 guard 1]
+    }
+    return $::mos($key)
+}
+proc half_x {l nf} { return [expr {$nf * ($l + 0.29) / 2.0 + 0.57}] }
+proc half_y {type w} { return [expr {$w / 2.0 + ([string match p* $type] ? 0.655 : 0.63)}] }
+
+# Channels: horizontal met2 tracks at a 0.6 um pitch, from the cursor down.
+# Nets joined by a slash share a track where their spans never meet.
+set cursor 0.0
+proc channel {name entries} {
+    foreach entry $entries {
+        set ::cursor [expr {$::cursor - 0.6}]
+        foreach net [split $entry /] { set ::track($name,$net) $::cursor }
+    }
+    set ::cursor [expr {$::cursor - 0.6}]
+}
+proc track_y {name net} { return $::track($name,$net) }
+proc reach {name net x} { lappend ::reach($name,$net) $x }
+
+# One transistor, its top ring line at ytop: gate pads to the gate channel,
+# each source and drain strip (left to right) and the ring to the device
+# channel. In a flipped band the gates face down and the strips go up. A
+# dummy (no gate) has its gate tied to the middle strip.
+set flip 0
+proc device {name type w l nf x ytop gate strips body} {
+    set hx [half_x $l $nf]
+    set hy [half_y $type $w]
+    set yc [expr {$ytop - $hy}]
+    set up [expr {$::flip ? -1 : 1}]
+    place [mos $type $w $l $nf] $name $x $yc [expr {$::flip ? "v" : 0}]
+    set pitch [expr {$l + 0.29}]
+    set ypad [expr {$yc + $up * ($hy - ([string match p* $type] ? 0.515 : 0.51))}]
+    set ystrip [expr {$yc - $up * ($hy - 0.475)}]
+    set yfar [expr {$ystrip + $up * $w}]
+
+    set gx1 [expr {$x - ($nf - 1) * $pitch / 2.0 - 0.16}]
+    set gx2 [expr {$x + ($nf - 1) * $pitch / 2.0 + 0.16}]
+    rect metal1 $gx1 [expr {$ypad - 0.115}] $gx2 [expr {$ypad + 0.115}]
+    if {$gate eq ""} {
+        rect metal1 [expr {$x - 0.115}] [expr {$yfar - $up * 0.1}] [expr {$x + 0.115}] $ypad
+    } else {
+        set yg [track_y $::gates $gate]
+        rect metal1 [expr {$x - 0.145}] $ypad [expr {$x + 0.145}] $yg
+        via1 $x $yg
+        reach $::gates $gate $x
+    }
+
+    set i 0
+    foreach net $strips {
+        set sx [expr {$x + ($i - $nf / 2.0) * $pitch}]
+        set yt [track_y $::devices $net]
+        rect metal1 [expr {$sx - 0.115}] $yt [expr {$sx + 0.115}] [expr {$ystrip + $up * 0.1}]
+        via1 $sx $yt
+        reach $::devices $net $sx
+        incr i
+    }
+
+    set bx [expr {$x - $hx}]
+    set yt [track_y $::devices $body]
+    rect viali [expr {$bx - 0.085}] [expr {$yc - 0.085}] [expr {$bx + 0.085}] [expr {$yc + 0.085}]
+    rect metal1 [expr {$bx - 0.115}] $yt [expr {$bx + 0.115}] [expr {$yc + $up * 0.145}]
+    via1 $bx $yt
+    reach $::devices $body $bx
+}
+
+# A band of devices with their tops in line, given as name type w l nf x
+# gate strips body
+proc band {ytop list} {
+    foreach {name type w l nf x gate strips body} $list {
+        device $name $type $w $l $nf $x $ytop $gate $strips $body
+    }
+}
+
+# Columns: one met3 line for each net that leaves its channel, landing on
+# every track of that net. Two sides of the pair mirror each other.
+set columns {
+    vdd -16.5  vss 16.5
+    outn -3.0  outp 3.0  gatep -6.4  gaten 6.4  tail 0.0
+    connect -13.0  connectbar -14.0  vcm -15.0  park 13.0  parkbar 14.0
+    ibias -1.0  mirror 1.0  biasfast 2.0
+}
+
+load preamp
+box 0 0 0 0
+
+# Loads: loadn, loadp and a dummy each side in one ring. The dummies have
+# both ends on the ring, so they stay out of the comparison.
+set loads [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 16.2 nx 4 guard 1]
+set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2 l 2]
+# Load cell offsets: ring line 10.745 um out (outer edge 10.83), end pads
+# centred 9.1 um out, resistors at 0.945 and 2.835 um
+channel top {vdd}
+set yload [expr {$cursor - 10.83 - 0.4}]
+set cursor [expr {$yload - 10.83 - 0.2}]
+channel upper {outn/outp vss connectbar connect gatep/gaten}
+place $loads loads 0 $yload
+set ypad 9.1
+rect metal1 -0.945 [expr {$yload + $ypad - 0.3}] 0.945 [expr {$yload + $ypad + 0.3}]
+rect metal1 -0.15 [expr {$yload + $ypad}] 0.15 [track_y top vdd]
+via1 0 [track_y top vdd]
+reach top vdd 0
+foreach side {-1 1} net {outn outp} {
+    set x [expr {$side * 0.945}]
+    rect metal1 [expr {$x - 0.15}] [track_y upper $net] [expr {$x + 0.15}] [expr {$yload - $ypad}]
+    via1 $x [track_y upper $net]
+    reach upper $net $x
+    # Dummy ends onto the ring, and the ring down to vss
+    foreach y [list [expr {$yload + $ypad}] [expr {$yload - $ypad}]] {
+        rect metal1 [expr {$side * 4.335}] [expr {$y - 0.15}] [expr {$side * 3.4}] [expr {$y + 0.15}]
+        square viali [expr {$side * 4.19}] $y 0.17
+    }
+    set x [expr {$side * 3.6}]
+    square viali $x [expr {$yload - 10.745}] 0.17
+    rect metal1 [expr {$x - 0.115}] [track_y upper vss] [expr {$x + 0.115}] [expr {$yload - 10.6}]
+    via1 $x [track_y upper vss]
+    reach upper vss $x
+}
+
+# Band-limit MIMs beside the loads, mirrored with their top plates inwards:
+# top plate on a met4 strap down to the output track, bottom plate on a met3
+# tab down to vss
+set ymim [expr {$yload - 10.83 + 2.5}]
+foreach side {-1 1} net {outn outp} orientation {h 0} {
+    set x [expr {$side * 5.6}]
+    place $mim band$net $x $ymim $orientation
+    set xs [expr {$x - $side * 0.73}]
+    rect metal4 [expr {$xs - 0.25}] $ymim [expr {$xs + 0.25}] [track_y upper $net]
+    via3 $xs [track_y upper $net]
+    via2 $xs [track_y upper $net]
+    reach upper $net $xs
+    set xs [expr {$x + $side * 1.0}]
+    rect metal3 [expr {$xs - 0.25}] [expr {$ymim - 1.0}] [expr {$xs + 0.25}] [track_y upper vss]
+    via2 $xs [track_y upper vss]
+    reach upper vss $xs
+}
+
+# Pair quad, ABBA over two rows with a dummy at each end (A is pairp on gatep
+# and outn, B is pairn). Units are 9 um as two 4.5/0.36 fingers, drain in the
+# middle. The second row is flipped, so both rows reach one channel between
+# them and the outputs stay short. Input gates sit outside the first row,
+# park switches outside the second, each side the mirror of the other. Where
+# a stub of each row lands at the same x, the upper row's track lies above.
+set unit {nlvt 4.5 0.36 2}
+set gates upper
+set devices middle
+set ytop [expr {$cursor - 0.2}]
+set cursor [expr {$ytop - 5.76 - 0.2}]
+channel middle {inp/inn outp/outn vdd vss tail gatep/gaten outn@2 vcm outp@2}
+band $ytop [list \
+    gatepp plvt 4 0.35 1 -11.0 connectbar {inp gatep} vdd \
+    gatepn nlvt 4 0.15 1 -8.0 connect {inp gatep} vss \
+    dummy1a {*}$unit -4.5 {} {vss vss vss} vss \
+    pairp1 {*}$unit -1.5 gatep {tail outn tail} vss \
+    pairn1 {*}$unit 1.5 gaten {tail outp tail} vss \
+    dummy1b {*}$unit 4.5 {} {vss vss vss} vss \
+    gatenn nlvt 4 0.15 1 8.0 connect {gaten inn} vss \
+    gatenp plvt 4 0.35 1 11.0 connectbar {gaten inn} vdd]
+
+set flip 1
+set gates lower
+set ytop [expr {$cursor - 0.2}]
+set cursor [expr {$ytop - 5.76 - 0.2}]
+channel lower {gatep gaten park parkbar biasfast ibias}
+band $ytop [list \
+    parkpp plvt 0.42 0.35 1 -11.0 parkbar {vcm gatep} vdd \
+    parkpn nlvt 0.42 0.15 1 -8.0 park {vcm gatep} vss \
+    dummy2a {*}$unit -4.5 {} {vss vss vss} vss \
+    pairn2 {*}$unit -1.5 gaten {tail outp@2 tail} vss \
+    pairp2 {*}$unit 1.5 gatep {tail outn@2 tail} vss \
+    dummy2b {*}$unit 4.5 {} {vss vss vss} vss \
+    parknn nlvt 0.42 0.15 1 8.0 park {gaten vcm} vss \
+    parknp plvt 0.42 0.35 1 11.0 parkbar {gaten vcm} vdd]
+set flip 0
+
+# Tail array: 16 units and the reference in its centre, the slow-mode group
+# next to the reference. Its gates share the channel below the pair.
+set gates lower
+set devices tail
+set ytop [expr {$cursor - 0.2}]
+set cursor [expr {$ytop - 5.26 - 0.2}]
+channel tail {vss tail mirror}
+set names {tail2a tail2b tail2c tail2d tail3a tail3b tail1a tail1b reference tail1c tail1d tail3c tail3d tail4a tail4b tail4c tail4d}
+set list {}
+set i 0
+foreach name $names {
+    set x [expr {($i - 8) * 2.4}]
+    if {$name eq "reference"} {
+        lappend list $name n 4 0.5 1 $x ibias {vss mirror} vss
+    } elseif {[string match tail1* $name]} {
+        lappend list $name n 4 0.5 1 $x ibias {vss tail} vss
+    } else {
+        lappend list $name n 4 0.5 1 $x biasfast {vss tail} vss
+    }
+    incr i
+}
+band $ytop $list
+
+# Bias and logic: the replica under the reference, PMOS to its left in one
+# well, NMOS to its right
+channel logicgates {hold delay1 delay2 delay3 holdlate connect parkbar mode modebar vcm}
+set gates logicgates
+set devices logic
+set ytop [expr {$cursor - 0.2}]
+set pmos {
+    modebarp p 0.84 0.15 1 mode {vdd modebar}
+    parkp p 0.84 0.15 1 parkbar {vdd park}
+    parkbarp2 p 0.42 0.15 1 holdlate {vdd parkbar}
+    parkbarp1 p 0.42 0.15 1 hold {vdd parkbar}
+    connectbarp p 0.84 0.15 1 connect {vdd connectbar}
+    connectp2 p 0.84 0.15 1 holdlate {connectstack connect}
+    connectp1 p 0.84 0.15 1 hold {vdd connectstack}
+    delay4p p 0.84 0.25 1 delay3 {vdd holdlate}
+    delay3p p 0.84 0.25 1 delay2 {vdd delay3}
+    delay2p p 0.84 0.25 1 delay1 {vdd delay2}
+    delay1p p 0.84 0.25 1 hold {vdd delay1}
+}
+set nmos {
+    modepass n 1 0.15 1 mode {biasfast ibias}
+    modeoff n 0.42 0.15 1 modebar {vss biasfast}
+    modebarn n 0.42 0.15 1 mode {vss modebar}
+    parkn n 0.42 0.15 1 parkbar {vss park}
+    parkbarn2 n 0.42 0.15 1 holdlate {vss parkstack}
+    parkbarn1 n 0.42 0.15 1 hold {parkstack parkbar}
+    connectbarn n 0.42 0.15 1 connect {vss connectbar}
+    connectn2 n 0.42 0.15 1 holdlate {vss connect}
+    connectn1 n 0.42 0.15 1 hold {vss connect}
+    delay4n n 0.42 0.25 1 delay3 {vss holdlate}
+    delay3n n 0.42 0.25 1 delay2 {vss delay3}
+    delay2n n 0.42 0.25 1 delay1 {vss delay2}
+    delay1n n 0.42 0.25 1 hold {vss delay1}
+}
+set list [list replica nlvt 2.25 0.36 1 0.0 vcm {mirror ibias} vss]
+set x -3.5
+set last 0
+foreach {name type w l nf gate strips} $pmos {
+    set hx [half_x $l $nf]
+    if {$last} { set x [expr {$x - $last - $hx - 0.52}] }
+    lappend list $name $type $w $l $nf $x $gate $strips vdd
+    set position($name) $x
+    set last $hx
+}
+set wellleft [expr {$x - $hx - 0.265}]
+set x 3.0
+set last 0
+foreach {name type w l nf gate strips} $nmos {
+    set hx [half_x $l $nf]
+    if {$last} { set x [expr {$x + $last + $hx + 0.52}] }
+    lappend list $name $type $w $l $nf $x $gate $strips vss
+    set position($name) $x
+    set last $hx
+}
+set cursor [expr {$ytop - 3.51 - 0.2}]
+channel logic {vdd vss delay1 delay2 delay3 holdlate connectstack connect connectbar parkbar parkstack park modebar biasfast ibias mirror}
+band $ytop $list
+rect nwell $wellleft [expr {$ytop - 2.15 - 0.265}] [expr {$position(modebarp) + 0.79 + 0.265}] [expr {$ytop + 0.265}]
+
+# Inverter outputs back up to the gate channel, between NMOS units
+foreach {net left right} {delay1 delay2n delay1n  delay2 delay3n delay2n  delay3 delay4n delay3n  holdlate connectn1 delay4n  modebar modeoff modebarn} {
+    lappend columns $net [expr {($position($left) + $position($right)) / 2.0}]
+}
+
+# Tracks, out to their columns, and the columns
+foreach key [lsort [array names reach]] {
+    lassign [split $key ,] name net
+    set y [track_y $name $net]
+    set net [lindex [split $net @] 0]
+    set xs $reach($key)
+    if {[dict exists $columns $net]} {
+        set x [dict get $columns $net]
+        lappend xs $x
+        via2 $x $y
+        lappend span($net) $y
+    }
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.16}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.16}]
+}
+foreach net [array names span] {
+    set x [dict get $columns $net]
+    rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$span($net)] - 0.225}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$span($net)] + 0.225}]
+}
+
+# Ports, in the order of the schematic
+pin inp metal2 -11.0 [track_y middle inp] 1
+pin inn metal2 11.0 [track_y middle inn] 2
+pin outp metal3 3.0 [track_y middle outp] 3
+pin outn metal3 -3.0 [track_y middle outn] 4
+pin ibias metal3 -1.0 [track_y lower ibias] 5
+pin mode metal2 $position(modepass) [track_y logicgates mode] 6
+pin hold metal2 $position(delay1n) [track_y logicgates hold] 7
+pin vcm metal3 -15.0 [track_y middle vcm] 8
+pin vdd metal3 -16.5 [track_y top vdd] 9
+pin vss metal3 16.5 [track_y upper vss] 10
+
+# Output: the .mag tree here, and a GDS beside it
+select top cell
+writeall force
+gds write ../preamp.gds
+quit -noprompt
