@@ -230,6 +230,19 @@ side at every corner. The cluster floorplan gives w1 = 132.2 to 134.5 LSB and
 w2 + .. + w9 = 146.4 to 151.6 LSB, so full scale (128 LSB a side) is covered
 with at least 4 LSB to spare.
 
+## Drawn preamplifier
+
+**Output pole 22% below the schematic's.** In the first drawing the extracted
+output pole at ff_hot was 1.10 GHz against the schematic's 1.40 GHz (tt
+-19.8%). Each row of the pair quad had its own routing channel, so the output
+and gate columns ran about 25 um through every channel and past the switch
+tracks, which left 11.4 fF of wiring on each output and 14 to 15.6 fF on each
+pair gate (the schematic estimated 2 fF and 1 fF). The second row was flipped
+so that both rows reach one shared channel, the load channel was merged with
+the first row's gate channel, and the band-limit MIMs moved in with their top
+plates inwards. The outputs now carry 9.5 fF and the pole is 15 to 17% below
+the schematic's at the four corners.
+
 ## Over-range
 
 **Internal nodes past the supply.** With the inputs at the rails, the upper
@@ -268,6 +281,20 @@ now clears MAKEFLAGS and runs the flow with `-j1`; under a parallel outer
 make it routes as it does alone.
 
 ## Model
+
+**Nyquist bin counted twice.** A record of 100 sin(2 pi 2007 n / 4096) plus a
+unit tone at Nyquist has an SNDR and SFDR of 36.99 dB, and the spectrum code
+read 33.98 dB. Every bin of the one-sided spectrum folds its negative-frequency
+twin into itself except the Nyquist bin of an even record, which has none, and
+the code weighted that bin like the others. It now counts half, and the case
+is a test, cross-checked against the adctoolbox package.
+
+**Code-density ramp too short for a low calibration.** The ramp ended at
+130 LSB, 1.5% past the range, so a calibration whose gain came out 1.5% low
+left code 255 empty and the code density raised an error instead of giving
+INL and DNL. The ramp now runs 10% past the range that the fitted weights
+give on each side, and a test reads INL and DNL with weights 3% low and 3%
+high.
 
 **Ideal 6-bit quantizer off the textbook figure.** The spectrum test of an
 ideal quantizer came out 0.21 dB above 6.02 N + 1.76 dB at 6 bits, against a
