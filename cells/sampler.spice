@@ -48,12 +48,4 @@ xkeep base gate in vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * 4/0.15: same width as the track NMOS in series with it
 xguard gate vdd track vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire loads
-cgate gate vss 3f
-* boost wiring and the n-well of the three PMOS
-cboost boost vss 3f
-* met3 plate of the boost capacitor, 196 um2 over substrate
-cbase base vss 8f
-cout out vss 2f
-
 .ends sampler
