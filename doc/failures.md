@@ -230,6 +230,17 @@ side at every corner. The cluster floorplan gives w1 = 132.2 to 134.5 LSB and
 w2 + .. + w9 = 146.4 to 151.6 LSB, so full scale (128 LSB a side) is covered
 with at least 4 LSB to spare.
 
+## Drawn sampler
+
+**Sampler SFDR 89.4 dB at ff_hot.** The first drawing of the sampler read
+89.35 dB at ff_hot and 94.5 dB at ss_hot on its extraction, against about
+96 dB on the schematic. The boost PMOS sat at the far left with every jumper
+in one bank, which put 22 fF of wiring on `gate` and 18 fF on `enable`
+(3 fF estimated) and loaded the boosted nodes. The boost PMOS now sit between
+the NMOS that share `gate`, `enable` and `base` with them, and each jumper
+lies inside its own net's span, which cut `gate` to 11.0 fF and `enable` to
+9.4 fF. The worst corner is now 95.9 dB (tt).
+
 ## Drawn preamplifier
 
 **Output pole 22% below the schematic's.** In the first drawing the extracted
