@@ -11,10 +11,11 @@ PACKAGES := $(shell sed 's/[^A-Za-z0-9_].*//' $(REQUIREMENTS))
 CORES ?= $(shell nproc)
 LOGS ?= build/logs
 
-# The converter's configuration gets every core but one for each other
-# configuration. Those are short, or serial like the ladder's layout checks.
+# The converter's configuration gets every core but two, and each other
+# configuration one. Those are short, or serial like the blocks' layout
+# checks, so most have ended before the converter's long benches start.
 MAIN := signoff/adc.toml
-MAIN_CORES := $(shell n=$$(( $(CORES) - $(words $(filter-out $(MAIN),$(CHECKED))) )); [ $$n -ge 1 ] || n=1; echo $$n)
+MAIN_CORES := $(shell n=$$(( $(CORES) - 2 )); [ $$n -ge 1 ] || n=1; echo $$n)
 
 .PHONY: all setup convert weights test pytest signoff $(RUNS) mismatch crossed clean
 

@@ -243,3 +243,106 @@ each fix.
        comes back scaled. Tables with one weight off by two, a swapped bit
        order or a 0.4% scale fall outside that tolerance.
      - ``tests/test_model_calibration.py`` in ``make test``.
+
+Review of the built design
+--------------------------
+
+The design as signed off with the ladder drawn was reviewed once more,
+together with the plan to draw the other three blocks, to put the radix
+correction in the logic and to calibrate without a known input. The reviewer
+read the kit's Liberty tables and the project's netlists and ran small Python
+checks with the project's own ``model/``. Findings 15 to 18 concern the
+correction logic and the blind calibration, which are not built yet, so no
+run covers them so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The controller's input delay is the falling edge plus twice the worst
+       decision time plus 0.3 ns. With 1.0 ns allowed for a drawn latch at
+       ss_cold, the decision arrives at 6.47 ns and setup slack is
+       -0.14 ns at ss_n40C_1v60, before any correction logic. The flow's
+       decision time was typed into its SDC, so a slower drawn comparator
+       would not have reached it.
+     - high
+     - Decision time at 1 mV at most 0.75 ns in both modes at ss_cold with
+       the blocks drawn. ``flow/run.sh`` now simulates the comparator deck at
+       ss_cold on the drawn preamplifier and latch (``benches/decision.py``)
+       and writes that time into the SDC with its source.
+     - ``flow`` (rows ``flow_setup``, ``flow_hold``), which prints the
+       decision times it used; ``comparator`` (rows ``decision_fast``,
+       ``decision_slow``) and ``decision_fast_extracted`` in
+       ``signoff/latch.toml``.
+   * - A blind fit on a sine smaller than w1 - w2 (about 0.40 V peak at
+       ss_cold) sees d2 as the complement of d1, so w1 sets no scale. The
+       solve returns w2 = 133.39 LSB, w3 .. w9 = 0 and zero amplitude at
+       full rank, SNDR 9.3 dB, and raises no error.
+     - high
+     - The blind fit must refuse a record whose fitted amplitude is under
+       0.75 of full scale, that lacks the (d1, d2) pairs (1, 1) and (0, 0),
+       or whose condition number exceeds 50.
+     - Not built yet: the blind calibration is the next step.
+   * - A calibration sine 0.5 dB over full scale at ff_hot clips 724 of
+       8192 conversions and SNDR falls from 51.1 to 45.5 dB, for the blind
+       and the known-input fit alike.
+     - medium
+     - Leave out conversions whose nominal estimate lies within 3 LSB of
+       either end, and refuse a record that loses over a tenth.
+     - Not built yet: the blind calibration is the next step.
+   * - The model rounds the word with numpy's half-to-even rule, fixed-point
+       logic rounds half up. Ties occur whenever w9's register value is
+       even, so 23 to 26 of about 391 reachable words would differ by a
+       quarter LSB between the model and the logic.
+     - medium
+     - Rounding becomes floor(4x + 1/2) in the model and in the logic.
+     - Not built yet: the model changes with the correction logic.
+   * - The planned 8.5-bit register format holds each weight but not their
+       sum, x is signed, and w9/2 needs 1/64 LSB. A 5-fractional-bit
+       accumulator gets 42 of 394 tt words wrong, and registers at their
+       largest value wrap a 15-bit accumulator.
+     - medium
+     - A two's-complement accumulator with 6 fractional bits, adding
+       (d9 + 1/2) w9 as one term, about 19 bits wide or saturating.
+     - Not built yet: the correction logic is the next step.
+   * - The agreement bench sat on its 1 LSB limit at ss_hot and ff_hot. The
+       transistors' gain is about 0.4% below what the radix weights predict,
+       and the agreement model carried no gain term, although the sampler
+       deck's cubic fit gives the sampler's linear gain.
+     - medium
+     - The model's held sample carries the sampler's linear gain, taken at
+       each corner from the sampler deck (``benches.distortion.input_gain``),
+       in the model bench and in the agreement bench. The agreement bench
+       also prints the largest difference of the two input estimates.
+     - ``agreement`` (row ``model_agreement``) at every corner, with
+       ``agreement_x_lsb`` printed beside it.
+   * - The spectrum code weighted the Nyquist bin twice relative to the other
+       bins of a one-sided spectrum. 100 sin(2 pi 2007 n / 4096) + cos(pi n)
+       has an SNDR and SFDR of 36.99 dB and read 33.98 dB.
+     - medium
+     - The Nyquist bin of an even record counts half.
+     - ``tests/test_spectrum.py`` and ``tests/test_crosscheck.py``.
+   * - The code-density ramp ended at 130 LSB, about 1.5% beyond the range,
+       so a calibration whose gain came out 1.5% low raised an error
+       instead of giving INL and DNL.
+     - low
+     - The ramp runs 10% past the range that the fitted weights give on each
+       side.
+     - ``tests/test_model_figures.py``, with weights 3% low and 3% high.
+   * - The spectrum and code-density figures of ``model/`` had no
+       independent check.
+     - low
+     - Tests compare them with the adctoolbox package (pinned in
+       ``requirements.txt``): SNDR and SFDR within 0.001 dB, DNL and INL to
+       1e-12, on an ideal quantizer, the Nyquist case, a tt record with
+       noise and two ladders that miss codes.
+     - ``tests/test_crosscheck.py`` in ``make test``.
+   * - ``make convert`` on a fresh clone printed nothing for about four
+       minutes while the converter ran.
+     - low
+     - It says before the run what it converts and how long it takes.
+     - ``make convert`` on a clean clone.
