@@ -40,10 +40,4 @@ Xkeepn outn outp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 Xreleasep outp firstp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xreleasen outn firstn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire loads: 1 fF on each input stage node, 2 fF on each output
-Cwirefirstp firstp vss 1f
-Cwirefirstn firstn vss 1f
-Cwireoutp outp vss 2f
-Cwireoutn outn vss 2f
-
 .ends latch
