@@ -114,14 +114,64 @@ proc band {ytop list} {
     }
 }
 
-# Columns: one met3 line for each net that leaves its channel, landing on
-# every track of that net. Two sides of the pair mirror each other.
-set columns {
-    vdd -16.5  vss 16.5
-    outn -3.0  outp 3.0  gatep -6.4  gaten 6.4  tail 0.0
-    connect -13.0  connectbar -14.0  vcm -15.0  park 13.0  parkbar 14.0
-    ibias -1.0  mirror 1.0  biasfast 2.0
+# Hold logic, as columns of one PMOS over one NMOS on the same gate net, left
+# to right. The chain and the switch gates sit side by side, so every logic
+# net stays local, and the switch gate nets leave from the left end.
+set logic {
+    connectbarp p 0.84 0.15 connect {vdd connectbar}  connectbarn n 0.84 0.15 connect {vss connectbar}
+    connectp1 p 2.52 0.15 hold {vdd connectstack}  connectn1 n 0.42 0.15 hold {vss connect}
+    connectp2 p 2.52 0.15 holdlate {connectstack connect}  connectn2 n 0.42 0.15 holdlate {vss connect}
+    parkbarp2 p 0.42 0.15 holdlate {parkbar vdd}  parkbarn2 n 0.42 0.15 holdlate {parkstack vss}
+    parkbarp1 p 1.26 0.15 hold {vdd parkbar}  parkbarn1 n 0.42 0.15 hold {parkstack parkbar}
+    parkp p 0.84 0.15 parkbar {vdd park}  parkn n 1.26 0.15 parkbar {vss park}
+    delay4p p 1.68 0.15 delay3 {vdd holdlate}  delay4n n 0.84 0.15 delay3 {vss holdlate}
+    delay3p p 1.68 0.15 delay2 {vdd delay3}  delay3n n 0.84 0.15 delay2 {vss delay3}
+    delay2p p 1.68 0.15 delay1 {vdd delay2}  delay2n n 0.84 0.15 delay1 {vss delay2}
+    delay1p p 1.68 0.15 hold {vdd delay1}  delay1n n 0.84 0.15 hold {vss delay1}
+    modebarp p 0.84 0.15 mode {vdd modebar}  modebarn n 0.42 0.15 mode {vss modebar}
 }
+set x -14.2
+set last 0
+set column 0
+set pheight 0
+set nheight 0
+foreach {pname ptype pw pl pgate pstrips nname ntype nw nl ngate nstrips} $logic {
+    set hx [half_x [expr {max($pl, $nl)}] 1]
+    if {$last} { set x [expr {$x + $last + $hx + 0.52}] }
+    set logicx([incr column]) $x
+    set last $hx
+    set pheight [expr {max($pheight, 2 * [half_y p $pw])}]
+    set nheight [expr {max($nheight, 2 * [half_y n $nw])}]
+}
+
+# Bias devices, in a row of their own under the logic and right of the chain
+set bias {
+    replica nlvt 2.25 0.36 vcm {mirror ibias}
+    modepass n 1 0.15 mode {biasfast ibias}
+    modeoff n 0.42 0.15 modebar {vss biasfast}
+}
+set x 9.5
+set last 0
+foreach {name type w l gate strips} $bias {
+    set hx [half_x $l 1]
+    if {$last} { set x [expr {$x + $last + $hx + 0.52}] }
+    set position($name) $x
+    set last $hx
+}
+
+# Columns: one met3 line for each net that leaves its channel, landing on
+# every track of that net. Two sides of the pair mirror each other. The
+# switch gate nets are kept apart, with vcm between connect and connectbar.
+# A logic input's column stands on its gates, so their pads need no track.
+set columns [list \
+    vdd -16.5  vss 16.5 \
+    outn -3.0  outp 3.0  gatep -6.4  gaten 6.4  tail 0.0 \
+    connect $logicx(1)  connectbar [expr {$logicx(1) - 1.5}]  vcm [expr {$logicx(1) - 0.75}] \
+    park [expr {($logicx(6) + $logicx(7)) / 2.0}]  parkbar $logicx(6) \
+    ibias 8.2  biasfast 9.0  mirror 10.0 \
+    hold $logicx(2)  holdlate $logicx(4) \
+    delay3 $logicx(7)  delay2 $logicx(8)  delay1 $logicx(9) \
+    mode $logicx(11)  modebar $position(modeoff)]
 
 load preamp
 box 0 0 0 0
@@ -135,7 +185,7 @@ set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2 l 2]
 channel top {vdd}
 set yload [expr {$cursor - 10.83 - 0.4}]
 set cursor [expr {$yload - 10.83 - 0.2}]
-channel upper {outn/outp vss connectbar connect gatep/gaten}
+channel upper {outn/outp vss connectbar vss@2 connect gatep/gaten}
 place $loads loads 0 $yload
 set ypad 9.1
 rect metal1 -0.945 [expr {$yload + $ypad - 0.3}] 0.945 [expr {$yload + $ypad + 0.3}]
@@ -203,7 +253,7 @@ set flip 1
 set gates lower
 set ytop [expr {$cursor - 0.2}]
 set cursor [expr {$ytop - 5.76 - 0.2}]
-channel lower {gatep gaten park parkbar biasfast ibias}
+channel lower {gatep gaten park vss@3 parkbar biasfast ibias}
 band $ytop [list \
     parkpp plvt 0.42 0.35 1 -11.0 parkbar {vcm gatep} vdd \
     parkpn nlvt 0.42 0.15 1 -8.0 park {vcm gatep} vss \
@@ -238,69 +288,51 @@ foreach name $names {
 }
 band $ytop $list
 
-# Bias and logic: the replica under the reference, PMOS to its left in one
-# well, NMOS to its right
-channel logicgates {hold delay1 delay2 delay3 holdlate connect parkbar mode modebar vcm}
-set gates logicgates
-set devices logic
-set ytop [expr {$cursor - 0.2}]
-set pmos {
-    modebarp p 0.84 0.15 1 mode {vdd modebar}
-    parkp p 0.84 0.15 1 parkbar {vdd park}
-    parkbarp2 p 0.42 0.15 1 holdlate {vdd parkbar}
-    parkbarp1 p 0.42 0.15 1 hold {vdd parkbar}
-    connectbarp p 0.84 0.15 1 connect {vdd connectbar}
-    connectp2 p 0.84 0.15 1 holdlate {connectstack connect}
-    connectp1 p 0.84 0.15 1 hold {vdd connectstack}
-    delay4p p 0.84 0.25 1 delay3 {vdd holdlate}
-    delay3p p 0.84 0.25 1 delay2 {vdd delay3}
-    delay2p p 0.84 0.25 1 delay1 {vdd delay2}
-    delay1p p 0.84 0.25 1 hold {vdd delay1}
+# Shields between switch gate nets that swing the other way
+foreach {name net} {upper vss@2 lower vss@3} {
+    reach $name $net [expr {$logicx(1) - 1.5}]
+    reach $name $net 11.5
 }
-set nmos {
-    modepass n 1 0.15 1 mode {biasfast ibias}
-    modeoff n 0.42 0.15 1 modebar {vss biasfast}
-    modebarn n 0.42 0.15 1 mode {vss modebar}
-    parkn n 0.42 0.15 1 parkbar {vss park}
-    parkbarn2 n 0.42 0.15 1 holdlate {vss parkstack}
-    parkbarn1 n 0.42 0.15 1 hold {parkstack parkbar}
-    connectbarn n 0.42 0.15 1 connect {vss connectbar}
-    connectn2 n 0.42 0.15 1 holdlate {vss connect}
-    connectn1 n 0.42 0.15 1 hold {vss connect}
-    delay4n n 0.42 0.25 1 delay3 {vss holdlate}
-    delay3n n 0.42 0.25 1 delay2 {vss delay3}
-    delay2n n 0.42 0.25 1 delay1 {vss delay2}
-    delay1n n 0.42 0.25 1 hold {vss delay1}
-}
-set list [list replica nlvt 2.25 0.36 1 0.0 vcm {mirror ibias} vss]
-set x -3.5
-set last 0
-foreach {name type w l nf gate strips} $pmos {
-    set hx [half_x $l $nf]
-    if {$last} { set x [expr {$x - $last - $hx - 0.52}] }
-    lappend list $name $type $w $l $nf $x $gate $strips vdd
-    set position($name) $x
-    set last $hx
-}
-set wellleft [expr {$x - $hx - 0.265}]
-set x 3.0
-set last 0
-foreach {name type w l nf gate strips} $nmos {
-    set hx [half_x $l $nf]
-    if {$last} { set x [expr {$x + $last + $hx + 0.52}] }
-    lappend list $name $type $w $l $nf $x $gate $strips vss
-    set position($name) $x
-    set last $hx
-}
-set cursor [expr {$ytop - 3.51 - 0.2}]
-channel logic {vdd vss delay1 delay2 delay3 holdlate connectstack connect connectbar parkbar parkstack park modebar biasfast ibias mirror}
-band $ytop $list
-rect nwell $wellleft [expr {$ytop - 2.15 - 0.265}] [expr {$position(modebarp) + 0.79 + 0.265}] [expr {$ytop + 0.265}]
 
-# Inverter outputs back up to the gate channel, between NMOS units
-foreach {net left right} {delay1 delay2n delay1n  delay2 delay3n delay2n  delay3 delay4n delay3n  holdlate connectn1 delay4n  modebar modeoff modebarn} {
-    lappend columns $net [expr {($position($left) + $position($right)) / 2.0}]
+# Hold logic: PMOS row with its gates above, NMOS row flipped with its gates
+# below, and both rows' drains on the channel between them. At every x the
+# PMOS strip lands above the NMOS one. The bias row below shares the NMOS
+# gate channel.
+channel logictop {hold connect/holdlate/parkbar/delay3/delay2/delay1/mode}
+set ptop [expr {$cursor - 0.2}]
+set cursor [expr {$ptop - $pheight - 0.2}]
+channel logicmid {vdd connectbar/connectstack/holdlate connect/parkbar/delay3/delay1/modebar parkstack/park/delay2 vss}
+set ntop [expr {$cursor - 0.2}]
+set cursor [expr {$ntop - $nheight - 0.2}]
+channel logicbottom {connect/holdlate/parkbar/delay3/delay2/delay1/mode/modebar hold vcm}
+set pmos {}
+set nmos {}
+set column 0
+foreach {pname ptype pw pl pgate pstrips nname ntype nw nl ngate nstrips} $logic {
+    set x $logicx([incr column])
+    lappend pmos $pname $ptype $pw $pl 1 $x $pgate $pstrips vdd
+    lappend nmos $nname $ntype $nw $nl 1 $x $ngate $nstrips vss
+    set position($nname) $x
 }
+set devices logicmid
+set gates logictop
+band $ptop $pmos
+set flip 1
+set gates logicbottom
+band $ntop $nmos
+set flip 0
+set hx [half_x 0.15 1]
+rect nwell [expr {$logicx(1) - $hx - 0.265}] [expr {$ptop - $pheight - 0.265}] [expr {$logicx($column) + $hx + 0.265}] [expr {$ptop + 0.265}]
+
+set ytop [expr {$cursor - 0.2}]
+set cursor [expr {$ytop - 3.51 - 0.2}]
+channel bias {vss biasfast ibias mirror}
+set devices bias
+set list {}
+foreach {name type w l gate strips} $bias {
+    lappend list $name $type $w $l 1 $position($name) $gate $strips vss
+}
+band $ytop $list
 
 # Tracks, out to their columns, and the columns
 foreach key [lsort [array names reach]] {
@@ -326,11 +358,11 @@ pin inp metal2 -11.0 [track_y middle inp] 1
 pin inn metal2 11.0 [track_y middle inn] 2
 pin outp metal3 3.0 [track_y middle outp] 3
 pin outn metal3 -3.0 [track_y middle outn] 4
-pin ibias metal3 -1.0 [track_y lower ibias] 5
-pin mode metal2 $position(modepass) [track_y logicgates mode] 6
-pin hold metal2 $position(delay1n) [track_y logicgates hold] 7
-pin vcm metal3 -15.0 [track_y middle vcm] 8
-pin vdd metal3 -16.5 [track_y top vdd] 9
+pin ibias metal3 [dict get $columns ibias] [track_y lower ibias] 5
+pin mode metal2 $position(modepass) [track_y logicbottom mode] 6
+pin hold metal2 $position(delay1n) [track_y logicbottom hold] 7
+pin vcm metal3 [dict get $columns vcm] [track_y middle vcm] 8
+pin vdd metal3 [dict get $columns vdd] [track_y top vdd] 9
 pin vss metal3 16.5 [track_y upper vss] 10
 
 # Output: the .mag tree here, and a GDS beside it
