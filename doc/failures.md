@@ -254,6 +254,19 @@ the first row's gate channel, and the band-limit MIMs moved in with their top
 plates inwards. The outputs now carry 9.5 fF and the pole is 15 to 17% below
 the schematic's at the four corners.
 
+**First decision made before the inputs connected.** With every block
+extracted, `dc_codes` read 128 for every negative level at tt, because d1 was
+always 1. The drawn hold chain and connect/park gates carried about 25 fF of
+wiring a net (29 fF on `connect`) against the few fF that their 0.42 um
+devices were sized for, so at ss_cold `connect` reached half supply about
+4 ns after `hold` fell, while the comparator fires about 1.6 ns after it. The
+preamplifier's output still showed the pair's gate-drain kick, of the wrong
+sign. The hold logic was redrawn as a PMOS row over a flipped NMOS row with
+short local wiring and shield tracks between the switch nets, and its
+devices were sized for what wiring is left (chain 0.84/1.68 um at
+L = 0.15, the NOR's PMOS 2.52 um). `connect` now reaches half supply 0.31 to
+0.51 ns after `hold` falls, 150 to 250 ps after `park` falls.
+
 ## Over-range
 
 **Internal nodes past the supply.** With the inputs at the rails, the upper
