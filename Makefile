@@ -11,11 +11,13 @@ PACKAGES := $(shell sed 's/[^A-Za-z0-9_].*//' $(REQUIREMENTS))
 CORES ?= $(shell nproc)
 LOGS ?= build/logs
 
-# The converter's configuration gets every core but two, and each other
-# configuration one. Those are short, or serial like the blocks' layout
-# checks, so most have ended before the converter's long benches start.
+# The converter's configuration gets every core but three. The sampler's
+# (four 4-minute transients) and the crossed corners' get two each, the
+# others one: they are short, or serial like the blocks' layout checks, and
+# most have ended before the converter's long benches start.
 MAIN := signoff/adc.toml
-MAIN_CORES := $(shell n=$$(( $(CORES) - 2 )); [ $$n -ge 1 ] || n=1; echo $$n)
+MAIN_CORES := $(shell n=$$(( $(CORES) - 3 )); [ $$n -ge 1 ] || n=1; echo $$n)
+PAIRED := signoff/sampler.toml signoff/crossed.toml
 
 .PHONY: all setup convert weights test pytest signoff $(RUNS) mismatch crossed clean
 
@@ -85,7 +87,7 @@ signoff:
 	@$(MAKE) --no-print-directory --keep-going --jobs=$(words $(RUNS)) --output-sync=target $(RUNS)
 
 $(RUNS): signoff-%: setup all
-	@cores=$(if $(filter signoff/$*.toml,$(MAIN)),$(MAIN_CORES),1); \
+	@cores=$(if $(filter signoff/$*.toml,$(MAIN)),$(MAIN_CORES),$(if $(filter signoff/$*.toml,$(PAIRED)),2,1)); \
 	signoff run -j $$cores signoff/$*.toml > $(LOGS)/$*.log 2>&1; status=$$?; \
 	echo "== signoff run -j $$cores signoff/$*.toml, exit $$status"; \
 	cat $(LOGS)/$*.log; \
