@@ -23,9 +23,9 @@ Xprechargep firstp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 Xprechargen firstn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output stage
-* 2 um head, no wider than the cross-coupled NMOS: with a 4 um head the losing
-* output rose to 0.85 V at tt before the pair pulled it back, now about 0.6 V
-Xhead head clkbar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4 um head: at 2 um the drawn latch missed 0.75 ns at ss_cold. The losing
+* output still peaks near 0.57 V at tt and 0.65 V at ff_hot, as it did at 2 um.
+Xhead head clkbar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 6/0.2 cross-coupled PMOS: their threshold mismatch was the largest part of
 * the offset at 2/0.15. L = 0.3 halved the regeneration speed, 0.2 does not.
 Xcrossp outp outn head vdd sky130_fd_pr__pfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -216,11 +216,12 @@ foreach net {vss foot} x {-0.22 0.22} {
 # Axis of the PMOS row: the head under T, the clock PMOS below it, their
 # rings merged. The clock PMOS drain runs straight up into the head's gate,
 # and clkbar goes down to U at both sides.
-set head_y [expr {$prow_top - 1.74}]
-set clockp_y [expr {$head_y - 2.52}]
-place [device_cell p 2 0.15 down] head 0 $head_y
+set head_w 4
+set head_y [expr {$prow_top - $head_w / 2.0 - 0.74}]
+set clockp_y [expr {$head_y - $head_w / 2.0 - 1.52}]
+place [device_cell p $head_w 0.15 down] head 0 $head_y
 place [device_cell p 0.42 0.15 down] clockp 0 $clockp_y
-set gate_y [expr {$head_y - 1.14}]
+set gate_y [expr {$head_y - $head_w / 2.0 - 0.14}]
 rect metal1 0.105 [expr {$clockp_y + 0.29}] 0.335 $gate_y
 via1 0 $gate_y
 rect metal2 [expr {-$side_x - 0.16}] [expr {$gate_y - 0.16}] [expr {$side_x + 0.16}] [expr {$gate_y + 0.16}]
@@ -243,7 +244,7 @@ wire1 -0.79 [expr {$ring_y - 0.115}] -0.79 [track_y T vdd]
 via1 -0.79 [track_y T vdd]
 reach T vdd -0.79
 foreach net {vdd head} x {-0.22 0.22} {
-    wire1 $x [expr {$head_y + 1.08}] $x [track_y T $net]
+    wire1 $x [expr {$head_y + $head_w / 2.0 + 0.08}] $x [track_y T $net]
     via1 $x [track_y T $net]
     reach T $net $x
 }
