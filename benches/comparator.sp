@@ -45,8 +45,15 @@ set num_threads=1
 save v(vdd) v(xcomparator.latchclk) v(xcomparator.latchp) v(xcomparator.latchn)
 + v(xcomparator.prep) v(xcomparator.pren) v(dp)
 
+* Step limits. These read the decision time up to 0.03 ns early at ss_cold
+* against a 10 ps limit, which is plenty for the rows. benches/decision.py,
+* whose figure times the controller, finds these lines by their text and sets
+* 10 ps.
+set fastmax = 50p
+set slowmax = 100p
+
 * fast mode: +1 mV, then -1 mV from 12T
-tran 10p 200n 0 50p uic
+tran 10p 200n 0 $fastmax uic
 let half = vecmax(v(vdd)) / 2
 set half = "$&half"
 let spread = abs(v(xcomparator.latchp) - v(xcomparator.latchn))
@@ -91,7 +98,7 @@ alterparam modelevel = 0
 alterparam first = 1m
 alterparam second = -1m
 reset
-tran 20p 1000n 0 100p uic
+tran 20p 1000n 0 $slowmax uic
 let spread = abs(v(xcomparator.latchp) - v(xcomparator.latchn))
 meas tran decidepositive trig v(xcomparator.latchclk) val=$half rise=1 td=425n targ spread val=$half rise=1 td=425n
 meas tran decidenegative trig v(xcomparator.latchclk) val=$half rise=1 td=925n targ spread val=$half rise=1 td=925n

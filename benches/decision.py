@@ -17,6 +17,8 @@ from model.conversion import MeasurementError
 
 LIMITS = ROOT / "signoff/adc.limits.toml"
 CORNER = "ss_cold"
+# The bench's own step limits read the regeneration up to 0.03 ns early
+STEP = "10p"
 KIT_NAMES = {"process": {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"},
              "res": {"typical": "nom", "high": "high", "low": "low"},
              "rescap": {"typical": "typical", "high": "high", "low": "low"}}
@@ -69,14 +71,16 @@ def main():
     header.write_text(corner_header(corner.header.read_text(), locked_corner(LIMITS.read_text(), CORNER)))
 
     deck = ROOT / "benches/comparator.sp"
-    text = corner_deck(deck.read_text(), f"comparator at {CORNER}", [header, corner.kit_cells, corner.netlist])
+    text = corner_deck(deck.read_text(), f"comparator at {CORNER}", [header, corner.kit_cells, corner.netlist],
+                       replacements=[(f"set {mode}max = {step}", f"set {mode}max = {STEP}")
+                                     for mode, step in (("fast", "50p"), ("slow", "100p"))])
     log = run_deck(corner, "comparator_decision", text)
     fast, slow = require(read_figures(log), ["decision_fast_ns", "decision_slow_ns"], "comparator")
     worst = max(fast, slow)
     if not (math.isfinite(worst) and worst > 0):
         raise MeasurementError(f"decision time {worst} ns is not a time")
-    source = (f"comparator bench at {CORNER}, worst of decision_fast_ns {fast:.3f} and decision_slow_ns "
-              f"{slow:.3f}, {view(netlist, 'preamp')} and {view(netlist, 'latch')}")
+    source = (f"comparator bench at {CORNER} with a {STEP} step limit, worst of decision_fast_ns {fast:.3f} and "
+              f"decision_slow_ns {slow:.3f}, {view(netlist, 'preamp')} and {view(netlist, 'latch')}")
     print(f"decision_fast_{CORNER}_ns = {fast:.4f}")
     print(f"decision_slow_{CORNER}_ns = {slow:.4f}")
     Path(sys.argv[1]).write_text(f"set comparator_decision_ns {worst:.4f}\nset comparator_source \"{source}\"\n")

@@ -304,6 +304,14 @@ pin outn metal3 $out_x $ymid 5
 pin vdd metal2 [expr {-$edge_x + 0.1}] [track_y T vdd] 6
 pin vss metal2 [expr {-$edge_x + 0.1}] [track_y B vss] 7
 
+# First-stage nodes, labelled for the latch-noise deck's probes
+foreach side {-1 1} p {p n} {
+    set x [expr {$side * $first_x}]
+    set y [track_y nmos first$p]
+    rect metal3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label first$p c metal3
+}
+
 # Output: the .mag tree here, and a GDS beside it
 select top cell
 writeall force
