@@ -267,6 +267,44 @@ devices were sized for what wiring is left (chain 0.84/1.68 um at
 L = 0.15, the NOR's PMOS 2.52 um). `connect` now reaches half supply 0.31 to
 0.51 ns after `hold` falls, 150 to 250 ps after `park` falls.
 
+## Drawn latch
+
+**Systematic offset of 1.9 mV.** The first drawn latch showed a 1.89 mV
+offset at ss_cold, with +1 mV deciding in 0.91 ns and -1 mV in 0.75 ns. The
+clk strap ran left of the axis and the clkbar strap right of it, so each
+coupled about 0.5 fF into one first-stage node only, and outn's track had clk
+as a neighbour where outp's had none. clkbar now runs on the axis between a
+pair of clk straps, and each output track lies between equal clk tracks with
+an empty track beside it. The offset is now 0.05 to 0.14 mV at every corner.
+
+**Decision 0.91 ns at ss_cold on the first drawing.** Both device rows had
+their drains on the outer channels, so firstp and outp each needed a 20 um
+met3 strap, and the clock inverter sat at both ends with full-height clk and
+clkbar straps, which slowed the latch clock's rise to 1.26 ns. Drains now
+leave on met2 stubs into the middle channel, and the clock inverter is folded
+into the axis columns. clk wiring fell from 13 to 6.5 fF and the decision to
+0.78 ns.
+
+**Decision over its 0.75 ns budget at ss_cold.** With a 2 um head the drawn
+latch decided in 0.78 ns (fast mode) and 0.81 ns (slow mode) at ss_cold. The
+extraction put about 8 fF on each output, half of it inside the devices,
+against the 2 fF estimate. A 3 um head read 0.70 and 0.70 ns, a 4 um head
+0.66 and 0.70 ns, with the losing output's bump unchanged (0.57 V at tt) and
+a mismatch sigma of 2.5 mV over 16 samples at tt. The 4 um head is kept.
+
+**Slow-mode decision time set by the step limit.** On the same 4 um latch, the
+comparator bench read 0.70 ns in slow mode at ss_cold in the latch's own
+configuration and 0.84 ns in the converter's, and fractions of a femtofarad
+on clk moved it by 0.1 ns. The slow run let ngspice take 100 ps steps while
+the outputs build up their difference over about 0.4 ns. With a 10 ps limit
+the figure settles at 0.86 ns in both (0.66 ns in fast mode). A study of one
+size at a time at 10 ps (head 6 um 0.81 ns, release 3/0.3 0.85 ns, foot
+0.7 um 0.85 ns, the rest slower) found no single change that reaches
+0.75 ns: in slow mode the preamplifier's output sits at 1.62 V, so the input
+stage is done within 0.3 ns and hands the outputs only about 50 mV. The
+budget stays missed at 0.86 ns. The flow takes its decision time from a
+10 ps run, and the rows' own runs keep their coarser limits.
+
 ## Over-range
 
 **Internal nodes past the supply.** With the inputs at the rails, the upper
