@@ -16,13 +16,14 @@ trusted from the sizing, and the error model in `model/` computes the
 calibrated SNDR, INL and DNL from parameters that block simulations give at
 each corner.
 
-The ladder and its drivers are drawn in Magic (`layout/ladder.tcl`), and
-every converter bench simulates its capacitance-only extraction. The
-sampler, preamplifier and latch are schematics with junction areas and
-estimated wire loads. The controller is SystemVerilog, run in ngspice
-through d_cosim and Verilator, checked by its own Icarus testbench and
-placed and routed by the kit's stock OpenROAD flow. The datasheet is
-`doc/datasheet.md`.
+All four analog blocks (sampler, ladder, preamplifier and latch) are drawn
+in Magic from the kit's device generators, one short script each in
+`layout/`, and every converter bench simulates their capacitance-only
+extraction. Only the wiring between the blocks (`cells/comparator.spice`,
+`cells/adc_core.spice`) is still an estimate. The controller is
+SystemVerilog, run in ngspice through d_cosim and Verilator, checked by its
+own Icarus testbench and placed and routed by the kit's stock OpenROAD flow.
+The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -208,6 +209,18 @@ of gain error at the ss and ff corners would exceed 3 LSB.
 
 ### Layout
 
+Each block is drawn by one Magic script in `layout/` from the kit's device
+generators, with the matching it needs, and passes Magic's full DRC, the
+kit's KLayout deck and LVS in its own configuration. Areas are signoff's
+`area_um2` figures of the CI run above.
+
+| Block | Script | Size (um) | Area (um2) | Matching and layout |
+|---|---|---|---|---|
+| ladder | `layout/ladder.tcl` | 117.6 x 366.9 | 43,149 | P and N units of each section in one common-centroid cluster, dummy ring, driver slices beside their clusters |
+| sampler | `layout/sampler.tcl` | 47.2 x 34.2 | 1,612 | boost PMOS in an n-well of their own on `boost`, boost MIM over bare substrate, `out` on the switch's drain alone |
+| preamp | `layout/preamp.tcl` | 40.8 x 80.0 | 3,258 | pair as an ABBA quad over two rows with dummy units, loads side by side between dummies, reference in the centre of the 17-unit tail row, outputs as a mirrored pair |
+| latch | `layout/latch.tcl` | 16.3 x 24.9 | 405 | every pair mirror-symmetric about one axis, clock devices on the axis, outputs between equal clk tracks |
+
 ![Ladder layout](doc/ladder_layout.png)
 
 Each section of the ladder is a cluster of four columns of 100 fF units
@@ -217,8 +230,22 @@ plates are merged down each column and across the two P columns, so no track
 crosses a cluster, and a short channel above each cluster joins node k. A
 dummy ring surrounds the array, and each section's driver and reset slice sits
 on the left beside its cluster. Each series unit has its met3 plate on its
-lower node. The ladder measures 117.6 x 366.9 um (43,149 um2). The picture is
-drawn from the built GDS by `layout/plot_ladder.py` (`make picture`).
+lower node.
+
+![Sampler layout](doc/sampler_layout.png) ![Preamplifier layout](doc/preamp_layout.png) ![Latch layout](doc/latch_layout.png)
+
+The sampler is one row of devices with the boost capacitor below it. The
+boost PMOS sit between the NMOS that share `gate`, `enable` and `base` with
+them, which keeps those boosted nodes at about 10 fF of wiring. `out` is the
+switch's drain contact and carries 1.7 fF of wiring, against a budget of
+5 fF a side. In the preamplifier, the loads and their band-limit MIMs sit on
+top, the pair quad below them with the input and park switches beside it,
+then the tail row and the hold logic, whose PMOS row lies over a flipped NMOS
+row so that the chain from `hold` to `connect` stays short. The latch is
+mirror-symmetric about its vertical axis, with the input and release devices
+in the lower row and the cross-coupled PMOS with the head in one n-well above.
+The pictures are drawn from the built GDS files by `layout/plot_block.py`
+(`make picture`).
 
 ### Known weaknesses
 
@@ -261,7 +288,7 @@ flow scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, the sky130A PDK
 under `$PDK_ROOT` and `signoff` on the PATH):
 
 ```
-make convert    # installs missing Python packages, builds the controller library and the ladder layout, converts the DC levels at tt
+make convert    # installs missing Python packages, builds the controller library and the four layouts, converts the DC levels at tt
 make test       # unit tests of the measurement code, then signoff run on every configuration in signoff/ at once
 ```
 
@@ -272,9 +299,9 @@ system tools and runs `make test`.
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the ladder into `build/layout/` (the .mag tree and a GDS) |
+| `make layout` | draws the four blocks into `build/layout/` (one .mag tree, and a GDS each) |
 | `make weights` | rewrites `benches/nominal_weights.txt` from the radix bench at tt on the extracted ladder |
-| `make picture` | redraws `doc/ladder_layout.png` from the GDS |
+| `make picture` | redraws the layout pictures `doc/*_layout.png` from the GDS files |
 | `make plots` | redraws the datasheet's plots from a signoff run of `signoff/adc.toml` (`RUN=build/signoff/adc`) |
 | `make mismatch` | `dc_codes` at tt over 8 mismatch samples of the whole converter (`sweeps/mismatch.toml`), outside CI |
 | `make crossed` | the sampler bench and the short benches at the crossed corners (`sweeps/crossed_long.toml`), outside CI |
@@ -283,10 +310,10 @@ system tools and runs `make test`.
 
 | Block | File | Content |
 |---|---|---|
-| sampler | `cells/sampler.spice` | bootstrapped NMOS switch with a MIM boost capacitor, one a side |
+| sampler | `cells/sampler.spice`, `layout/sampler.tcl` | bootstrapped NMOS switch with a MIM boost capacitor, one a side |
 | ladder | `cells/ladder.spice`, `layout/ladder.tcl` | two C-2C arrays of separate 100 fF units, inverter drivers to vrefp and vrefn, internal-node reset |
-| preamp | `cells/preamp.spice` | resistor-loaded LVT pair (18/0.36), tail mirrored from a 10 uA bench current, input hold gates |
-| latch | `cells/latch.spice` | double-tail latch |
+| preamp | `cells/preamp.spice`, `layout/preamp.tcl` | resistor-loaded LVT pair (18/0.36), tail mirrored from a 10 uA bench current, input hold gates |
+| latch | `cells/latch.spice`, `layout/latch.tcl` | double-tail latch |
 | comparator | `cells/comparator.spice` | preamp, latch, kit NOR2 SR latch and latch clock gate |
 | adc_core | `cells/adc_core.spice` | the blocks above with the `hold` delay and wire loads |
 | sar_ctrl | `rtl/sar_ctrl.sv` | twelve-cycle SAR controller, run in ngspice through d_cosim and Verilator |
@@ -340,6 +367,9 @@ yet.
 |---|---|---|
 | `signoff/adc.toml` | models | every row of the specification at the four locked corners (tt; ss at 1.71 V and -40 C; ss at 1.71 V and 105 C; ff at 1.89 V and 105 C), the mismatch samples, the model, the controller's testbench and flow, and three faults (two ladder slips planted in both views, one controller slip) |
 | `signoff/ladder.toml` | analog | the drawn ladder alone: DRC, LVS, extraction, the redundancy of the extracted ladder at the four corners, and a layout fault |
+| `signoff/sampler.toml` | analog | the drawn sampler alone: DRC, LVS, extraction and the sampler SFDR at the four corners, with the ladder, preamplifier and latch as schematics |
+| `signoff/preamp.toml` | analog | the drawn preamplifier alone: DRC, LVS, extraction, its .noise estimate at the four corners with the latch as a schematic, and a layout fault |
+| `signoff/latch.toml` | analog | the drawn latch alone: DRC, LVS, extraction and the decision time at the four corners with the preamplifier as a schematic |
 | `signoff/crossed.toml` | models | the short block benches at ten crossed corners, with limits of its own |
 
 At the CI run above, `signoff/pending` held one item of our own, which no
