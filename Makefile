@@ -11,12 +11,12 @@ PACKAGES := $(shell sed 's/[^A-Za-z0-9_].*//' $(REQUIREMENTS))
 CORES ?= $(shell nproc)
 LOGS ?= build/logs
 
-# The converter's configuration gets every core but three. The sampler's
+# The converter's configuration gets every core but one. The sampler's
 # (four 4-minute transients) and the crossed corners' get two each, the
-# others one: they are short, or serial like the blocks' layout checks, and
-# most have ended before the converter's long benches start.
+# others one. They share the cores with the converter for their first ten
+# minutes, and are done long before its last benches and faults.
 MAIN := signoff/adc.toml
-MAIN_CORES := $(shell n=$$(( $(CORES) - 3 )); [ $$n -ge 1 ] || n=1; echo $$n)
+MAIN_CORES := $(shell n=$$(( $(CORES) - 1 )); [ $$n -ge 1 ] || n=1; echo $$n)
 PAIRED := signoff/sampler.toml signoff/crossed.toml
 
 .PHONY: all setup convert weights test pytest signoff $(RUNS) mismatch crossed clean

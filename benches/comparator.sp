@@ -48,22 +48,25 @@ save v(vdd) v(xcomparator.latchclk) v(xcomparator.latchp) v(xcomparator.latchn)
 * Step limits. These read the decision time up to 0.03 ns early at ss_cold
 * against a 10 ps limit, which is plenty for the rows. benches/decision.py,
 * whose figure times the controller, finds these lines by their text and sets
-* 10 ps.
+* 10 ps. The model bench needs only the offset and sets timing to 0.
 set fastmax = 50p
 set slowmax = 100p
+set timing = 1
 
 * fast mode: +1 mV, then -1 mV from 12T
-tran 10p 200n 0 $fastmax uic
-let half = vecmax(v(vdd)) / 2
-set half = "$&half"
-let spread = abs(v(xcomparator.latchp) - v(xcomparator.latchn))
-meas tran decidepositive trig v(xcomparator.latchclk) val=$half rise=1 td=85n targ spread val=$half rise=1 td=85n
-meas tran decidenegative trig v(xcomparator.latchclk) val=$half rise=1 td=185n targ spread val=$half rise=1 td=185n
-let decision_fast_ns = max(decidepositive, decidenegative) * 1e9
-echo "decision_fast_ns = $&decision_fast_ns"
-let commonmode = (v(xcomparator.prep) + v(xcomparator.pren)) / 2
-meas tran preamp_cm_fast_v avg commonmode from=66.7n to=83.3n
-echo "preamp_cm_fast_v = $&preamp_cm_fast_v"
+if $timing
+  tran 10p 200n 0 $fastmax uic
+  let half = vecmax(v(vdd)) / 2
+  set half = "$&half"
+  let spread = abs(v(xcomparator.latchp) - v(xcomparator.latchn))
+  meas tran decidepositive trig v(xcomparator.latchclk) val=$half rise=1 td=85n targ spread val=$half rise=1 td=85n
+  meas tran decidenegative trig v(xcomparator.latchclk) val=$half rise=1 td=185n targ spread val=$half rise=1 td=185n
+  let decision_fast_ns = max(decidepositive, decidenegative) * 1e9
+  echo "decision_fast_ns = $&decision_fast_ns"
+  let commonmode = (v(xcomparator.prep) + v(xcomparator.pren)) / 2
+  meas tran preamp_cm_fast_v avg commonmode from=66.7n to=83.3n
+  echo "preamp_cm_fast_v = $&preamp_cm_fast_v"
+end
 
 * Offset by bisection over +-64 mV, 12 steps to 31 uV. Each step is a fresh
 * power-up at one constant input, read from the SR latch after the fourth
@@ -78,7 +81,8 @@ repeat 12
   reset
   tran 10p 50n 0 50p uic
   meas tran decision find v(dp) at=49n
-  if decision > $half
+  let halfsupply = vecmax(v(vdd)) / 2
+  if decision > halfsupply
     set high = $middle
   else
     set low = $middle
@@ -93,20 +97,24 @@ else
 end
 
 * slow mode: 24 periods of 41.67 ns
-alterparam T = 41.666667n
-alterparam modelevel = 0
-alterparam first = 1m
-alterparam second = -1m
-reset
-tran 20p 1000n 0 $slowmax uic
-let spread = abs(v(xcomparator.latchp) - v(xcomparator.latchn))
-meas tran decidepositive trig v(xcomparator.latchclk) val=$half rise=1 td=425n targ spread val=$half rise=1 td=425n
-meas tran decidenegative trig v(xcomparator.latchclk) val=$half rise=1 td=925n targ spread val=$half rise=1 td=925n
-let decision_slow_ns = max(decidepositive, decidenegative) * 1e9
-echo "decision_slow_ns = $&decision_slow_ns"
-let commonmode = (v(xcomparator.prep) + v(xcomparator.pren)) / 2
-meas tran preamp_cm_slow_v avg commonmode from=333n to=416n
-echo "preamp_cm_slow_v = $&preamp_cm_slow_v"
+if $timing
+  alterparam T = 41.666667n
+  alterparam modelevel = 0
+  alterparam first = 1m
+  alterparam second = -1m
+  reset
+  tran 20p 1000n 0 $slowmax uic
+  let half = vecmax(v(vdd)) / 2
+  set half = "$&half"
+  let spread = abs(v(xcomparator.latchp) - v(xcomparator.latchn))
+  meas tran decidepositive trig v(xcomparator.latchclk) val=$half rise=1 td=425n targ spread val=$half rise=1 td=425n
+  meas tran decidenegative trig v(xcomparator.latchclk) val=$half rise=1 td=925n targ spread val=$half rise=1 td=925n
+  let decision_slow_ns = max(decidepositive, decidenegative) * 1e9
+  echo "decision_slow_ns = $&decision_slow_ns"
+  let commonmode = (v(xcomparator.prep) + v(xcomparator.pren)) / 2
+  meas tran preamp_cm_slow_v avg commonmode from=333n to=416n
+  echo "preamp_cm_slow_v = $&preamp_cm_slow_v"
+end
 .endc
 
 * The comparator level and its leaves. Where signoff supplies a leaf itself,

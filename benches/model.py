@@ -56,7 +56,9 @@ def simulate_latch(corner, common_mode):
 
 
 def simulate_offset(corner):
-    log = run_deck(corner, "comparator", project_deck(corner, "benches/comparator.sp", "comparator at the corner"))
+    text = project_deck(corner, "benches/comparator.sp", "comparator at the corner",
+                        replacements=[("set timing = 1", "set timing = 0")])
+    log = run_deck(corner, "comparator", text)
     return require(read_figures(log), ["offset_mv"], "comparator")[0]
 
 
