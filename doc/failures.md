@@ -365,11 +365,27 @@ coherent sine is not uniform, and the gap grows as N falls (0.49 dB at
 4 bits). The 6-bit case stays in the tests as a listed miss (strict xfail);
 8, 9, 10 and 12 bits pass.
 
-**Agreement on the limit at ff_hot.** The agreement bench reads 1 LSB at
-ff_hot. There the transistors' gain is about 0.4% below what the radix
-weights predict, so level 248 reads 0.5 LSB low and level 8 0.44 LSB high
-with the measured weights, and four levels fall across a code edge. About
-half of the 0.4% is the sampler's own gain (0.9978 at ff_hot against 0.9985
-at tt, from the sampler deck). The agreement model has no sampler gain term,
-so this difference stays. It is within the row, and a difference of two codes
-would need more than 1 LSB of analog error, twice what is seen.
+**Agreement on the limit at ff_hot.** The agreement bench read 1 LSB at
+ff_hot with the ladder drawn and the other blocks as schematics. There the
+transistors' gain was about 0.4% below what the radix weights predict, so
+four levels fell across a code edge. About half of the 0.4% is the sampler's
+own gain (0.9978 at ff_hot against 0.9985 at tt, from the sampler deck), and
+the agreement model had no gain term. The model's held sample now carries
+the sampler's linear gain at each corner. On the same tree, with the
+preamplifier and latch still as schematics, that took ss_hot and ff_hot to
+0 LSB.
+
+**Agreement at 1 LSB with every block drawn.** With all four blocks extracted,
+the agreement bench reads 1 LSB at every corner, and the transistors sit above
+the model wherever the two differ (7 of 16 levels at tt). The drawn
+preamplifier's switch nets couple unequally to the two pair gates (`connect`
+0.79 fF to gatep against 0.58 fF to gaten, `park` 0.29 against 0.81 fF), so
+each release of `hold` puts about 2 mV of differential charge on the floating
+top plates. With those couplings averaged between the two sides in the
+extracted netlist, the tt run of the `dc_codes` deck differs from the model on
+3 levels instead of 7, with errors of both signs. Those 3 are levels whose
+last residue in the model lies within 0.2 to 1.2 mV of a decision threshold
+(level 72 at -0.17 mV, level 40 at -0.59 mV on its ninth decision), where
+sub-millivolt effects that the model does not carry decide the code. The same
+run with a 12 ns clock in place of 8.33 ns gave the same codes, so DAC
+settling is not among them.
