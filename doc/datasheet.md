@@ -15,8 +15,7 @@ labelled by where it comes from:
 | Label | Meaning |
 |---|---|
 | model | the error model (`model/`), with every parameter simulated from the blocks at the same corner by the model bench |
-| extracted | a transistor bench holding the ladder extracted from its layout (capacitance only), the other blocks as schematics |
-| schematic | a transistor bench that holds no ladder |
+| extracted | a transistor bench holding its analog blocks extracted from their layouts (capacitance only); every transistor bench holds all the blocks it needs this way, and only the wiring between blocks is estimated |
 | routed | the controller after the kit's stock OpenROAD flow, timed in OpenSTA with a 5% derate |
 
 Min and max are taken over the four corners (tt; ss at 1.71 V and -40 C; ss
@@ -147,7 +146,7 @@ output delay, which covers the routed clock-to-output.
 ## Plots
 
 The plots are written by `doc/plots.py` (`make plots`) from the folder of
-the run named above. The layout picture comes from `layout/plot_ladder.py`
+the run named above. The layout pictures come from `layout/plot_block.py`
 (`make picture`).
 
 ![Calibrated spectrum at 4.9 MHz, tt (model)](spectrum.png)

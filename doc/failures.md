@@ -371,7 +371,7 @@ transistors' gain was about 0.4% below what the radix weights predict, so
 four levels fell across a code edge. About half of the 0.4% is the sampler's
 own gain (0.9978 at ff_hot against 0.9985 at tt, from the sampler deck), and
 the agreement model had no gain term. The model's held sample now carries
-the sampler's linear gain at each corner. On the same tree, with the
+the sampler's linear gain at each corner. With the sampler,
 preamplifier and latch still as schematics, that took ss_hot and ff_hot to
 0 LSB.
 
