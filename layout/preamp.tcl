@@ -161,12 +161,14 @@ foreach {name type w l gate strips} $bias {
 
 # Columns: one met3 line for each net that leaves its channel, landing on
 # every track of that net. Two sides of the pair mirror each other. The
-# switch gate nets are kept apart, with vcm between connect and connectbar.
+# switch gate nets are kept apart, with vdd between connect and connectbar.
 # A logic input's column stands on its gates, so their pads need no track.
+# connect rises outside vdd, because a column at the logic's left end couples
+# about 0.2 fF more to gatep than to gaten.
 set columns [list \
     vdd -16.5  vss 16.5 \
     outn -3.0  outp 3.0  gatep -6.4  gaten 6.4  tail 0.0 \
-    connect $logicx(1)  connectbar [expr {$logicx(1) - 1.5}]  vcm [expr {$logicx(1) - 0.75}] \
+    connect -18.0  connectbar [expr {$logicx(1) - 1.5}]  vcm [expr {$logicx(1) - 0.75}] \
     park [expr {($logicx(6) + $logicx(7)) / 2.0}]  parkbar $logicx(6) \
     ibias 8.2  biasfast 9.0  mirror 10.0 \
     hold $logicx(2)  holdlate $logicx(4) \
@@ -253,7 +255,8 @@ set flip 1
 set gates lower
 set ytop [expr {$cursor - 0.2}]
 set cursor [expr {$ytop - 5.76 - 0.2}]
-channel lower {gatep gaten park vss@3 parkbar biasfast ibias}
+# park stays off the gate tracks, behind vss and a spare track
+channel lower {gatep gaten vss@3 - park vss@4 parkbar biasfast ibias}
 band $ytop [list \
     parkpp plvt 0.42 0.35 1 -11.0 parkbar {vcm gatep} vdd \
     parkpn nlvt 0.42 0.15 1 -8.0 park {vcm gatep} vss \
@@ -293,6 +296,28 @@ foreach {name net} {upper vss@2 lower vss@3} {
     reach $name $net [expr {$logicx(1) - 1.5}]
     reach $name $net 11.5
 }
+
+# Input gate screens
+# A vss column each side keeps the switch columns off the input gates, and
+# vss on the gate track keeps the connect track off gatepp and gatenp. Every
+# switch net must couple equally to gatep and gaten (and to inp and inn),
+# since the difference is charge put on one top plate while it floats.
+set top [track_y upper vss@2]
+set bottom [track_y lower vss@3]
+set y [track_y upper gatep]
+foreach side {-1 1} {
+    set x [expr {$side * 13.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {$bottom - 0.225}] [expr {$x + 0.2}] [expr {$top + 0.225}]
+    via2 $x $top
+    via2 $x $bottom
+    via2 $x $y
+    rect metal2 [expr {$x + $side * 0.2}] [expr {$y - 0.1}] [expr {$side * 8.7}] [expr {$y + 0.1}]
+}
+
+# Narrow vss between park and parkbar, so park keeps its falling edge
+set y [track_y lower vss@4]
+rect metal2 -8.8 [expr {$y - 0.1}] 16.7 [expr {$y + 0.1}]
+via2 16.5 $y
 
 # Hold logic: PMOS row with its gates above, NMOS row flipped with its gates
 # below, and both rows' drains on the channel between them. At every x the
