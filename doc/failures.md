@@ -383,9 +383,14 @@ preamplifier's switch nets couple unequally to the two pair gates (`connect`
 each release of `hold` puts about 2 mV of differential charge on the floating
 top plates. With those couplings averaged between the two sides in the
 extracted netlist, the tt run of the `dc_codes` deck differs from the model on
-3 levels instead of 7, with errors of both signs. Those 3 are levels whose
-last residue in the model lies within 0.2 to 1.2 mV of a decision threshold
-(level 72 at -0.17 mV, level 40 at -0.59 mV on its ninth decision), where
-sub-millivolt effects that the model does not carry decide the code. The same
-run with a 12 ns clock in place of 8.33 ns gave the same codes, so DAC
-settling is not among them.
+3 levels instead of 7, with errors of both signs. The preamplifier's
+`connect` column was then moved outside its vdd column, `park` moved off the
+gate tracks behind a vss track, and mirrored vss screens were added, so that
+every net that switches at the release of `hold` now couples to gatep and
+gaten within 0.008 fF. The drawn preamplifier gives the same 3 levels as the
+averaged netlist. Those 3 are levels whose last residue in the model lies
+within 0.2 to 1.2 mV of a decision threshold (level 72 at -0.17 mV, level 40
+at -0.59 mV on its ninth decision), where sub-millivolt effects that the
+model does not carry decide the code. The same run with a 12 ns clock in
+place of 8.33 ns gave the same codes, so DAC settling is not among them.
+The row's limit of 1 LSB is met, and 0 at every corner was not reached.
