@@ -272,8 +272,11 @@ run covers them so far.
      - high
      - Decision time at 1 mV at most 0.75 ns in both modes at ss_cold with
        the blocks drawn. ``flow/run.sh`` now simulates the comparator deck at
-       ss_cold on the drawn preamplifier and latch (``benches/decision.py``)
-       and writes that time into the SDC with its source.
+       ss_cold on the drawn preamplifier and latch (``benches/decision.py``,
+       10 ps step limit) and writes that time into the SDC with its source.
+       The drawn latch, with its head widened to 4 um, decides in 0.66 ns in
+       fast mode and 0.86 ns in slow mode, so the budget is missed in slow
+       mode; setup slack stays at 0.28 ns (see ``doc/failures.md``).
      - ``flow`` (rows ``flow_setup``, ``flow_hold``), which prints the
        decision times it used; ``comparator`` (rows ``decision_fast``,
        ``decision_slow``) and ``decision_fast_extracted`` in
