@@ -68,7 +68,7 @@ setup:
 convert: setup all
 	@echo "dc_codes at tt: the whole converter on transistors, its four analog blocks extracted and the"
 	@echo "controller in d_cosim, converts 16 DC levels and two rail inputs. The transient takes about"
-	@echo "4 minutes on one core and prints nothing until it ends."
+	@echo "8 minutes on one core and prints nothing until it ends."
 	signoff sim signoff/adc.toml dc_codes --corner tt
 
 weights: $(COSIM) layout

@@ -37,175 +37,206 @@ The datasheet is `doc/datasheet.md`.
 ## Results
 
 The figures below come from one run of `.ci/run` in a clean clone of commit
-74c64ae with an empty HOME, on 8 cores on 2026-12-20. It took 13.4 minutes
-of wall time: `signoff run` of `signoff/adc.toml` on 6 cores, with
-`signoff/ladder.toml` and `signoff/crossed.toml` on one core each beside it.
-"Extracted" means that the bench holds the ladder extracted from its layout
-(capacitance only) with the other blocks as schematics; signoff's own table
-calls these rows "met on the schematic" because of the other blocks.
-"Schematic" means that the bench holds no ladder, "model" that the figure
-comes from the error model with its parameters simulated at the same corner,
-and "routed" that it comes from the controller after the stock flow. Worst
-is the worst of the corners that the row runs at.
+3109ed7 with an empty HOME, on 8 cores on 2026-12-20. It took 38.3 minutes
+of wall time, over the 30 minutes that CI aims at: `signoff run` of
+`signoff/adc.toml` on 7 cores (spec 31.7 minutes, faults 6.2 minutes), with
+the five other configurations beside it on one or two cores each, all done
+within 14 minutes. Signoff starts the converter's two command benches, model
+and agreement, only after its deck benches, and the section 3 fault then
+reruns the model at four corners on one core. Every transistor bench holds the four analog
+blocks extracted from their layouts (capacitance only), with only the wiring
+between the blocks estimated, so every transistor figure below is
+"extracted". Signoff's own table still says "met on the schematic" for the
+rows of `signoff/adc.toml`, because a configuration of kind models does not
+check its netlists; its `cells.spice` files hold the four extracted blocks.
+"Model" means that the figure comes from the error model with its parameters
+simulated at the same corner, and "routed" that it comes from the controller
+after the stock flow. Worst is the worst of the corners that the row runs
+at.
 
 | Row | Limit | Worst | Where | Other corners | Source |
 |---|---|---|---|---|---|
-| SNDR after calibration, 4.9 MHz at 10 MS/s | at least 45 dB | 50.12 dB | ss_hot | 50.30 to 50.92 dB | model |
-| INL after calibration | at most 1.0 LSB | 0.676 LSB | ff_hot | 0.505 to 0.649 LSB | model |
-| DNL after calibration, least | above -1 LSB | -0.859 LSB | ss_hot | -0.844 to -0.719 LSB | model |
-| Model against transistors on the 16 DC codes | at most 1 LSB | 1 LSB | ss_hot, ff_hot | 0 at tt and ss_cold | model and extracted |
-| SFDR after calibration (stretch) | at least 55 dB | 71.06 dB | tt | 71.27 to 72.12 dB | model |
-| DC code error, 16 levels and two rail inputs at 10 MS/s, nominal weights | at most 3 LSB | 2 LSB | ss_cold, ss_hot, ff_hot | 0 LSB at tt | extracted |
-| Conversions to the first good code after the supply ramp | at most 2 | 2 | tt, ss_cold, ss_hot | 1 at ff_hot | extracted |
-| Power at 10 MS/s, typical | at most 1.8 mW | 0.397 mW | tt | | extracted |
-| Power at 2 MS/s, typical | at most 0.4 mW | 0.110 mW | tt | | extracted |
-| Sampler SFDR, 4.9 MHz at 10 MS/s | at least 60 dB | 96.1 dB | ff_hot | 105.1 to 110.6 dB | extracted |
-| Decision time at 1 mV, fast mode | at most 3 ns | 0.56 ns | ss_cold | 0.31 to 0.49 ns | schematic |
-| Decision time at 1 mV, slow mode | at most 12 ns | 0.66 ns | ss_cold | 0.29 to 0.46 ns | schematic |
-| Preamplifier input noise, fast mode (.noise estimate) | at most 0.6 mV rms | 0.45 mV | ff_hot | 0.28 to 0.40 mV | schematic |
-| Redundancy margin, least over the bits | above 0 (0.001 LSB) | 0.129 LSB | ss_cold | 0.130 to 0.201 LSB | extracted |
-| Redundancy margin over 8 mismatch samples | above 0 (0.001 LSB) | 0.162 LSB | tt | | extracted |
-| Redundancy margin, ladder alone (`signoff/ladder.toml`) | above 0 (0.001 LSB) | 0.129 LSB | ss_cold | 0.130 to 0.201 LSB | extracted |
-| Comparator offset, sigma of 16 mismatch samples (stretch) | none | 4.63 mV | tt | | schematic |
-| Top-plate droop over one slow conversion at 105 C (stretch) | at most 3 mV | 0.006 mV | tt at 105 C | 0.002 mV and up | extracted |
+| SNDR after calibration, 4.9 MHz at 10 MS/s | at least 45 dB | 50.42 dB | ss_hot | 50.54 to 51.14 dB | model |
+| INL after calibration | at most 1.0 LSB | 0.679 LSB | ff_hot | 0.526 to 0.674 LSB | model |
+| DNL after calibration, least | above -1 LSB | -0.828 LSB | ss_hot | -0.750 to -0.703 LSB | model |
+| Model against transistors on the 16 DC codes | at most 1 LSB | 1 LSB | tt, ss_cold, ss_hot, ff_hot | | model and extracted |
+| SFDR after calibration (stretch) | at least 55 dB | 71.97 dB | ss_cold | 72.56 to 73.49 dB | model |
+| DC code error, 16 levels and two rail inputs at 10 MS/s, nominal weights | at most 3 LSB | 2 LSB | ss_cold, ss_hot, ff_hot | 1 LSB | extracted |
+| Conversions to the first good code after the supply ramp | at most 2 | 2 | tt, ss_cold, ss_hot | 1 | extracted |
+| Power at 10 MS/s, typical | at most 1.8 mW | 0.416 mW | tt | | extracted |
+| Power at 2 MS/s, typical | at most 0.4 mW | 0.114 mW | tt | | extracted |
+| Sampler SFDR, 4.9 MHz at 10 MS/s | at least 60 dB | 89.6 dB | ss_hot | 96.5 to 105.1 dB | extracted |
+| Decision time at 1 mV, fast mode | at most 3 ns | 0.63 ns | ss_cold | 0.35 to 0.60 ns | extracted |
+| Decision time at 1 mV, slow mode | at most 12 ns | 0.84 ns | ss_cold | 0.35 to 0.66 ns | extracted |
+| Preamplifier input noise, fast mode (.noise estimate) | at most 0.6 mV rms | 0.406 mV | ff_hot | 0.257 to 0.368 mV | extracted |
+| Redundancy margin, least over the bits | above 0 (0.001 LSB) | 0.134 LSB | ss_cold | 0.134 to 0.206 LSB | extracted |
+| Redundancy margin over 8 mismatch samples | above 0 (0.001 LSB) | 0.167 LSB | tt | | extracted |
+| Comparator offset, sigma of 16 mismatch samples (stretch) | none | 2.89 mV | tt | | extracted |
+| Top-plate droop over one slow conversion at 105 C (stretch) | at most 3 mV | 0.0059 mV | tt at 105 C | 0.0015 to 0.0045 mV | extracted |
 | Controller testbench, failed checks | 0 | 0 | | | RTL in Icarus |
 | Controller outputs unknown after reset | 0 | 0 | | | RTL in Icarus |
-| Setup slack of the routed controller, 5% derate | at least 0 | 0.536 ns | ss_n40C_1v60 | 0.827 ns at ss_100C_1v60 | routed |
-| Hold slack of the routed controller, 5% derate | at least 0 | 0.209 ns | ff_n40C_1v95 | 0.228 ns at ff_100C_1v95 | routed |
+| Setup slack of the routed controller, 5% derate | at least 0 | 0.279 ns | ss_n40C_1v60 | | routed |
+| Hold slack of the routed controller, 5% derate | at least 0 | 0.210 ns | ff_n40C_1v95 | | routed |
 | Route and antenna violations of the routed controller | 0 | 0 | | | routed |
+| Redundancy margin, ladder alone (`signoff/ladder.toml`) | above 0 (0.001 LSB) | 0.127 LSB | ss_cold | 0.127 to 0.198 LSB | extracted |
+| Sampler SFDR, sampler alone (`signoff/sampler.toml`) | at least 60 dB | 95.9 dB | tt | 102.3 to 109.0 dB | extracted |
+| Preamplifier noise, preamplifier alone (`signoff/preamp.toml`) | at most 0.6 mV rms | 0.415 mV | ff_hot | 0.260 to 0.374 mV | extracted |
+| Decision time at 1 mV, fast mode, latch alone (`signoff/latch.toml`) | at most 3 ns | 0.66 ns | ss_cold | 0.36 to 0.61 ns | extracted |
 
-The drawn ladder passes DRC (Magic's full rules and the kit's KLayout deck)
-and LVS in the same run. All four planted faults were caught: the layout
-fault of `signoff/ladder.toml` (a shunt unit's met3 plate on the
-neighbouring node) by LVS, and in `signoff/adc.toml` the section 7 ladder
-slip by `redundancy`, the section 3 ladder slip by `dnl_cal` through the
-model, and the controller slip by `logic_bench`. All three configurations
-end SIGNOFF PASS.
+All six configurations end SIGNOFF PASS. Each drawn block passes DRC
+(Magic's full rules and the kit's KLayout deck) and LVS in its own
+configuration, where its row is also met at the four corners. All five
+planted faults were caught: in `signoff/ladder.toml` a shunt unit's met3
+plate on the neighbouring node, and in `signoff/preamp.toml` one pair finger
+draining into the wrong output, both by LVS; in `signoff/adc.toml` the
+section 7 ladder slip by `redundancy`, the section 3 ladder slip by
+`dnl_cal` through the model, and the controller slip by `logic_bench`.
 
 Other figures of the same run, which no row bounds:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Preamplifier output common mode, fast and slow (V) | 1.48, 1.72 | 1.35, 1.62 | 1.33, 1.61 | 1.60, 1.82 |
-| Preamplifier gain, fast mode | 4.74 | 5.86 | 4.77 | 3.77 |
-| Largest bootstrap device voltage held 0.2 ns (V) | 1.82 | 1.73 | 1.75 | 1.91 |
+| Preamplifier output common mode, fast and slow (V) | 1.48, 1.72 | 1.36, 1.62 | 1.33, 1.61 | 1.60, 1.82 |
+| Preamplifier gain and output pole, fast mode (V/V, GHz) | 4.69, 0.89 | 5.76, 0.42 | 4.73, 0.59 | 3.76, 1.11 |
+| Sampler gain, held over input | 0.9982 | 0.9985 | 0.9983 | 0.9980 |
+| Largest bootstrap device voltage held 0.2 ns (V) | 1.82 | 1.73 | 1.73 | 1.91 |
 
 ### Ladder weights per corner
 
-From the radix bench of the same run (extracted ladder, samplers off and
+From the radix bench of the same run (every block extracted, samplers off and
 preamplifier held as loads). Weights in LSB, b1 first. The nominal table
-`benches/nominal_weights.txt` is the tt column.
+`benches/nominal_weights.txt` is the tt column: `make weights` rewrote it
+once all four blocks were drawn, because the drawn sampler and preamplifier
+add about 0.6% to the top plates' parasitic and lowered every weight by that
+much.
 
 | | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| w1 | 133.39 | 134.46 | 134.40 | 132.21 |
-| w2 | 69.47 | 70.15 | 70.12 | 68.68 |
-| w3 | 37.40 | 37.99 | 37.97 | 36.73 |
-| w4 | 20.12 | 20.55 | 20.54 | 19.62 |
-| w5 | 10.83 | 11.12 | 11.12 | 10.49 |
-| w6 | 5.81 | 6.00 | 6.00 | 5.59 |
-| w7 | 3.10 | 3.22 | 3.22 | 2.97 |
-| w8 | 1.62 | 1.69 | 1.69 | 1.54 |
-| w9 | 0.79 | 0.82 | 0.82 | 0.74 |
-| w2 + .. + w9 | 149.14 | 151.56 | 151.49 | 146.36 |
+| w1 | 132.62 | 133.77 | 133.71 | 131.34 |
+| w2 | 69.06 | 69.79 | 69.76 | 68.22 |
+| w3 | 37.19 | 37.79 | 37.77 | 36.49 |
+| w4 | 20.00 | 20.45 | 20.44 | 19.49 |
+| w5 | 10.76 | 11.06 | 11.06 | 10.42 |
+| w6 | 5.78 | 5.97 | 5.97 | 5.55 |
+| w7 | 3.09 | 3.21 | 3.21 | 2.95 |
+| w8 | 1.61 | 1.69 | 1.68 | 1.53 |
+| w9 | 0.78 | 0.82 | 0.82 | 0.74 |
+| w2 + .. + w9 | 148.28 | 150.78 | 150.71 | 145.40 |
 | radix 1 to 4 | 1.92, 1.86, 1.86, 1.86 | 1.92, 1.85, 1.85, 1.85 | 1.92, 1.85, 1.85, 1.85 | 1.93, 1.87, 1.87, 1.87 |
 | radix 5 to 8 | 1.86, 1.87, 1.91, 2.06 | 1.85, 1.86, 1.90, 2.06 | 1.85, 1.86, 1.90, 2.06 | 1.88, 1.88, 1.92, 2.07 |
-| least margin (bit 8) | 0.163 | 0.129 | 0.130 | 0.201 |
-| largest deviation from the table | 0 | 1.07 | 1.01 | 1.18 |
+| least margin | 0.168 | 0.134 | 0.134 | 0.206 |
+| largest deviation from the table | 0.00 | 1.15 | 1.09 | 1.28 |
 
 ### Error model and calibration
 
-The model bench runs at each corner. It simulates the radix deck on the
-extracted ladder, the preamplifier's .noise, a .noise estimate of the latch
-referred through the preamplifier's gain, the comparator offset search and
-the sampler deck, and reads the sampled capacitance from the extracted
-netlist for kT/C. The model then converts a low-frequency sine, fits the
-nine weights and the offset by least squares against the known input,
-measures SNDR and SFDR on a 4.9 MHz record that the fit never saw, and finds
-INL and DNL from a ramp by code density. Each run takes about 1.6 CPU
-minutes. The parameters per corner are in the datasheet; at tt the decision
-noise is 0.34 mV (preamplifier) and 0.26 mV (latch), kT/C 0.13 mV, and the
-sampler's HD3 -106 dBc, so quantization dominates (SNDR 50.7 dB on the
-quarter-LSB word, 47.2 dB on the 8-bit code).
+The model bench runs at each corner. It simulates the radix deck, the
+preamplifier's .noise, a .noise estimate of the latch referred through the
+preamplifier's gain, the comparator offset search and the sampler deck, all
+on the extracted blocks, and reads the sampled capacitance from the
+extracted netlist for kT/C. The sampler deck also gives the sampler's
+linear gain (0.998 to 0.9985), which the model's held sample now carries.
+The model then converts a low-frequency sine, fits the nine weights and the
+offset by least squares against the known input, measures SNDR and SFDR on
+a 4.9 MHz record that the fit never saw, and finds INL and DNL from a ramp
+by code density. The ramp runs 10% past the range of the fitted weights on
+each side. The parameters per corner are in the datasheet. At tt the
+decision noise is 0.31 mV (preamplifier) and 0.23 mV (latch), kT/C 0.13 mV, and the sampler's HD3 -92 dBc, so quantization dominates (SNDR 50.8 dB on the
+quarter-LSB word, 47.4 dB on the 8-bit code). The spectrum and
+code-density code agree with the adctoolbox package within 0.001 dB and to
+1e-12 LSB on the records of `tests/test_crosscheck.py`.
 
 The agreement bench converts the 16 DC levels of `dc_codes` on transistors
-and through the model with the weights that the radix deck measures at the
-same corner, noise-free and with no offset or distortion, both read with
-the nominal table. The codes are equal at tt and ss_cold. At ss_hot one
-level differs by 1 (model 168, transistors 167), and at ff_hot four levels
-do (8, 168, 200 and 248), because the transistors' gain there is about 0.4% below
-what the radix weights predict (see `doc/failures.md`).
+and through the model with the weights that the radix deck measures and the
+sampler gain that the sampler deck gives at the same corner, noise-free and
+with no offset or distortion, both read with the nominal table. It also
+prints the largest difference of the two input estimates x:
+
+| | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Largest code difference (LSB) | 1 | 1 | 1 | 1 |
+| Largest difference of x (LSB) | 0.78 | 0.78 | 0.83 | 0.78 |
+| Levels that differ (transistors, model) | 248 (247, 248), 40 (41, 40), 72 (73, 72) | 24 (25, 24), 136 (135, 136) | 248 (246, 247), 24 (25, 24), 136 (135, 136) | 72 (73, 72) |
+
+At tt, the levels that differ are those whose last residue in the model
+lies within 0.2 to 1.2 mV of a decision threshold, so sub-millivolt effects
+that the model does not carry decide the code; the other corners were not
+analysed level by level. `doc/failures.md` gives the runs behind this. An earlier drawing of the preamplifier coupled its switch nets
+unequally to the two pair gates and lifted the transistors' codes by about
+0.4 LSB; the layout now balances them.
 
 ### Controller
 
 `sar_ctrl` maps to 147 cells of sky130_fd_sc_hd (26 flops) and is routed at
 8.33 ns by `flow/run.sh` around the stock flow, with its slow and fast
 Liberty corners, then timed in OpenSTA at each Liberty corner alone with a
-5% derate. The comparator's decision is constrained to arrive 5.79 ns after
-the rising edge: the falling edge at 4.17 ns, twice the worst decision time
-that the comparator bench measures at ss_cold (0.66 ns) and 0.3 ns for the
-SR latch. The slowest register output follows the clock port by 1.80 ns at
-ss_n40C_1v60, clock tree included, so the converter benches run the
-controller through d_cosim with a 1.9 ns delay. The Icarus testbench drives
-the controller through its d_cosim wrapper around a behavioural converter
-with the nominal weights, over 400 random inputs, both ends of the range,
-the rails and a reset in mid-conversion, and checks the twelve-cycle
-schedule every cycle.
+5% derate. Before the flow, `flow/run.sh` simulates the comparator deck at
+ss_cold on the extracted preamplifier and latch with a 10 ps step limit
+(`benches/decision.py`) and writes the worst decision time into the SDC:
+0.66 ns in fast mode and 0.86 ns in slow mode in this run. The comparator's decision is then constrained to arrive
+6.18 ns after the rising edge (the falling edge at 4.17 ns, twice that time and
+0.3 ns for the SR latch), and the flow script prints the figure with its
+source. The slowest register output follows the clock port by 1.83 ns at
+ss_n40C_1v60, clock tree included, so the converter benches keep their
+d_cosim delay of 1.9 ns. The Icarus testbench drives the controller through
+its d_cosim wrapper around a behavioural converter with the nominal
+weights, over 400 random inputs, both ends of the range, the rails and a
+reset in mid-conversion, and checks the twelve-cycle schedule every cycle.
 
 ### Over-range
 
 Two conversions of `dc_codes` take the inputs to the rails (vinp at the
 supply and vinn at 0 V, then the reverse), just before levels 24 and 232.
-Same run, extracted ladder:
+Same run:
 
 | | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Codes at the rails | 255, 0 | 255, 0 | 255, 0 | 255, 0 |
-| Levels 24 and 232 after them | 24, 232 | 24, 231 | 24, 231 | 24, 234 |
-| Ladder internal nodes over the run (V) | 0.00 to 1.90 | 0.10 to 1.79 | 0.03 to 1.85 | -0.12 to 1.95 |
-| Nodes around the low rail (V) | 0.34 to 1.61 | 0.33 to 1.51 | 0.32 to 1.51 | 0.28 to 1.56 |
+| Levels 24 and 232 after them | 24, 232 | 25, 230 | 25, 230 | 24, 234 |
+| Ladder internal nodes over the run (V) | -0.00 to 1.90 | 0.10 to 1.79 | 0.03 to 1.85 | -0.12 to 1.95 |
+| Nodes around the low rail (V) | 0.34 to 1.61 | 0.33 to 1.51 | 0.32 to 1.51 | 0.22 to 1.56 |
 
-The extremes of each run fall in the conversion at the upper rail, where the
-highest node is 0.06 to 0.14 V above the supply. The converter recovers
-within one conversion at every corner.
+The extremes of each run fall in the conversion at the upper rail. The
+converter recovers within one conversion at every corner.
 
 ### Crossed corners
 
 `signoff/crossed.toml` runs the short block benches at ten corners between
-the locked ones, all at 1.71 V unless named. Same run. Decision times in ns,
-noise in mV rms, common mode in V, margin in LSB.
+the locked ones, all at 1.71 V unless named, on the extracted blocks. Same
+run. Decision times in ns (the bench's own step limits), noise in mV rms,
+common mode in V, margin in LSB.
 
 | Corner | Decision fast | Decision slow | Noise | Common mode fast, slow | Redundancy margin |
 |---|---|---|---|---|---|
-| sf, -40 C | 0.51 | 0.63 | 0.29 | 1.40, 1.63 | 0.161 |
-| sf, 105 C | 0.46 | 0.48 | 0.43 | 1.37, 1.62 | 0.162 |
-| fs, -40 C | 0.42 | 0.39 | 0.29 | 1.39, 1.63 | 0.164 |
-| fs, 105 C | 0.42 | 0.46 | 0.42 | 1.37, 1.62 | 0.165 |
-| ff, 105 C, passives low | 0.38 | 0.40 | 0.46 | 1.42, 1.64 | 0.201 |
-| ss, -40 C, passives low | 0.64 | 0.69 | 0.33 | 1.44, 1.64 | 0.204 |
-| ss, 105 C, passives low | 0.51 | 0.48 | 0.48 | 1.42, 1.64 | 0.204 |
-| ff, 105 C, passives high | 0.37 | 0.39 | 0.38 | 1.32, 1.61 | 0.127 |
-| tt, 27 C | 0.49 | 0.50 | 0.35 | 1.39, 1.63 | 0.163 |
-| tt, 1.89 V, 27 C | 0.33 | 0.34 | 0.34 | 1.57, 1.81 | 0.163 |
+| sf, -40 C | 0.57 | 0.49 | 0.26 | 1.40, 1.63 | 0.166 |
+| sf, 105 C | 0.52 | 0.59 | 0.39 | 1.37, 1.62 | 0.167 |
+| fs, -40 C | 0.50 | 0.51 | 0.27 | 1.40, 1.63 | 0.169 |
+| fs, 105 C | 0.51 | 0.52 | 0.39 | 1.37, 1.62 | 0.170 |
+| ff, 105 C, passives low | 0.45 | 0.42 | 0.42 | 1.42, 1.64 | 0.206 |
+| ss, -40 C, passives low | 0.67 | 0.93 | 0.30 | 1.44, 1.64 | 0.209 |
+| ss, 105 C, passives low | 0.62 | 0.68 | 0.44 | 1.42, 1.64 | 0.209 |
+| ff, 105 C, passives high | 0.44 | 0.39 | 0.35 | 1.32, 1.61 | 0.132 |
+| tt, 27 C | 0.53 | 0.61 | 0.32 | 1.39, 1.63 | 0.168 |
+| tt, 1.89 V, 27 C | 0.41 | 0.40 | 0.31 | 1.57, 1.81 | 0.168 |
 
-Nothing failed at a crossing. The sampler bench is too long for CI at ten
-corners, so `make crossed` runs it there with the short rows above, outside
-CI. Run on commit 8a7225b on 2026-12-20 (17 minutes on 4 cores, extracted
-ladder), it ended SIGNOFF PASS with a sampler SFDR of 94.2 dB at worst (ss,
--40 C, passives low) and up to 110.7 dB (fs, -40 C), against 60 dB.
+Nothing failed at a crossing. The slowest decision is at ss with low
+passives at -40 C, in slow mode, about 0.09 ns slower than at ss_cold; the
+controller's input delay is taken at ss_cold (see Known weaknesses). The
+sampler bench is too long for CI at ten corners, so `make crossed` runs it
+there with the short rows above, outside CI. It was last run on commit
+8a7225b, with only the ladder drawn (SIGNOFF PASS, sampler SFDR 94.2 dB at
+worst), and not on this design.
 
 ### Mismatch of the whole converter
 
 `make mismatch` runs `dc_codes` at tt over 8 fixed-seed mismatch samples of
-every block, with the extracted ladder. Run outside CI on 2026-12-20 on the
-tree of the commit that follows 74c64ae, with the controller's 1.9 ns
-d_cosim delay (10 minutes on 4 cores), it ended
-SIGNOFF PASS with a worst code error of 2 LSB (sample 8), 1 LSB in six
-samples and 0 in one, as on commit 8a7225b with 400 ps. Both rail
-conversions read 255 and 0 in every sample, and the highest ladder node
-reached 1.89 to 1.94 V. Eight samples say little about the tails. A part at
-3 sigma of comparator offset is about 2.2 LSB off, which on top of the 2 LSB
-of gain error at the ss and ff corners would exceed 3 LSB.
+every block, with all four blocks extracted. Run outside CI on 2026-12-20 on
+the tree of commit 3109ed7 (20 minutes on 5 cores, beside other runs), it
+ended SIGNOFF PASS with a worst code error of 2 LSB (sample 8) and 1 LSB in
+the other seven. Both rail conversions read 255 and 0 in every sample, and
+the highest ladder node reached 1.89 to 1.93 V. Eight samples say little
+about the tails. A part at 3 sigma of comparator offset is about 1.7 LSB off,
+which on top of the 2 LSB of gain error at the ss and ff corners would
+exceed 3 LSB.
 
 ### Layout
 
@@ -218,7 +249,7 @@ kit's KLayout deck and LVS in its own configuration. Areas are signoff's
 |---|---|---|---|---|
 | ladder | `layout/ladder.tcl` | 117.6 x 366.9 | 43,149 | P and N units of each section in one common-centroid cluster, dummy ring, driver slices beside their clusters |
 | sampler | `layout/sampler.tcl` | 47.2 x 34.2 | 1,612 | boost PMOS in an n-well of their own on `boost`, boost MIM over bare substrate, `out` on the switch's drain alone |
-| preamp | `layout/preamp.tcl` | 40.8 x 80.0 | 3,258 | pair as an ABBA quad over two rows with dummy units, loads side by side between dummies, reference in the centre of the 17-unit tail row, outputs as a mirrored pair |
+| preamp | `layout/preamp.tcl` | 40.8 x 81.2 | 3,307 | pair as an ABBA quad over two rows with dummy units, loads side by side between dummies, reference in the centre of the 17-unit tail row, outputs as a mirrored pair |
 | latch | `layout/latch.tcl` | 16.3 x 24.9 | 405 | every pair mirror-symmetric about one axis, clock devices on the axis, outputs between equal clk tracks |
 
 ![Ladder layout](doc/ladder_layout.png)
@@ -247,38 +278,68 @@ in the lower row and the cross-coupled PMOS with the head in one n-well above.
 The pictures are drawn from the built GDS files by `layout/plot_block.py`
 (`make picture`).
 
+### Budgets of the drawn blocks
+
+The drawn blocks have budgets beyond their rows, at every locked corner.
+Figures from the same run unless named.
+
+| Budget | Figure | Met |
+|---|---|---|
+| Sampled top-plate capacitance from the sampler's extracted `out` wiring, at most 5 fF a side | 1.7 fF (the sum of every capacitor on `out` in the sampler's extraction) | yes |
+| Preamplifier noise at most 0.5 mV | 0.406 mV at worst (ff_hot) | yes |
+| Preamplifier output pole at most 20% below the schematic's | 15 to 17% below the schematic with its old wire-load estimates, 18 to 22% below the bare schematic (22% at ff_hot) | against the schematic as planned |
+| Comparator offset sigma over 16 samples at most 4.6 mV | 2.89 mV | yes |
+| Decision time at 1 mV at most 0.75 ns in both modes at ss_cold | 0.66 ns fast, 0.86 ns slow, from the flow's 10 ps run | no, slow mode |
+| DC code error, redundancy and agreement at least today's margins (1 LSB, 0.13 LSB, within the row) | DC code error 2 LSB at worst, redundancy 0.134 LSB, agreement 1 LSB | yes |
+
+The slow-mode decision time misses its budget by about 0.1 ns. The budget
+exists for the controller's setup slack, which stays at 0.279 ns with the
+simulated time. Three attempts on the latch (heads of 3 and 4 um drawn, then
+one size at a time on the extracted netlist) are in `doc/failures.md`: in
+slow mode the preamplifier's output sits at 1.62 V, so the latch's input
+stage finishes in about 0.3 ns and leaves the outputs only about 50 mV
+apart, and no single size reaches 0.75 ns. The preamplifier's pole budget
+was set against the schematic with its estimated wire loads, which the
+drawn block beats; against the bare schematic it misses at ff_hot, and its
+noise, which the pole budget protects, stays under 0.42 mV.
+
 ### Known weaknesses
 
 The DC code error leaves 1 LSB of margin at the ss and ff corners. About
-45 fF of wiring and plate capacitance on each internal node does not follow
-the MIM corner, so the lower weights move by 1.6 to 1.9% against the tt
-table there, and level 248 reads 246 at ss and 249 at ff_hot. The cluster
-floorplan halved this from the first drawing (see `doc/failures.md`). The
-calibration of the error model takes this radix error out, but the
-specification's DC row uses the nominal table. w1 is 132.2 LSB at ff_hot,
-under the plan's 134 LSB but over the 128 LSB of full scale.
+45 fF of wiring and plate capacitance on each internal node of the ladder
+does not follow the MIM corner, so the lower weights move by 1 to 1.5%
+against the tt table there. The calibration of the error model takes this
+radix error out, but the specification's DC row uses the nominal table. w1
+is 131.3 LSB at ff_hot, under the plan's 134 LSB but over the 128 LSB of
+full scale.
 
-The comparator offset is 4.6 mV sigma (0.74 LSB) at tt, untrimmed, and the
+The comparator offset is 2.89 mV sigma at tt, untrimmed, and the
 redundancy does not remove it. A rail input drives the ladder's deepest
-nodes up to 0.14 V beyond the supply and 0.12 V below ground for a few
+nodes up to 0.06 V beyond the supply and 0.12 V below ground for a few
 nanoseconds, which forward-biases the reset gates' junctions; the converter
 recovers within one conversion.
 
-The model and the transistors agree within 1 LSB, the row's limit, at
-ss_hot and ff_hot. At ff_hot the transistors' gain is about 0.4% below the
-radix weights' prediction, half of it the sampler's own gain, which the
-agreement model does not carry.
+The comparator's slow-mode decision time is sensitive to the simulator's
+step: the comparator bench's own 100 ps limit reads it up to 0.03 ns short
+at ss_cold, which matters for no row, so only the flow's run uses 10 ps. At
+the crossed corner ss with low passives at -40 C it is about 0.09 ns longer
+than at ss_cold, which the flow does not time; at the setup slack above
+that would still leave about 0.1 ns.
 
-The routed controller needs 1.80 ns from its clock port to the slowest
+The routed controller needs 1.83 ns from its clock port to the slowest
 register output at the kit's slow Liberty corner (1.60 V, against the plan's
 0.5 ns), which leaves the ladder about 2 ns of the 4.17 ns high half cycle to
-settle in fast mode. The DC rows hold with that delay at every corner.
+settle in fast mode. The DC rows hold with that delay at every corner, and
+the agreement runs gave the same codes with a 12 ns clock.
 
-The model's noise figures are .noise estimates of clocked circuits, and the
-latch estimate sits on the high side. One case of our own tests is a listed
-miss, which does not fail CI: an ideal 6-bit quantizer reads 0.21 dB above
-6.02 N + 1.76 dB through the spectrum code, against a 0.2 dB tolerance
-(`tests/test_model_figures.py`, see `doc/failures.md`).
+Only the wiring between the blocks, in `cells/comparator.spice` and
+`cells/adc_core.spice`, is still an estimate. In the configurations of kind
+models, the kit's standard cells are simulated from their SPICE netlists
+with no layout. The model's noise figures are .noise estimates of clocked
+circuits, and the latch estimate sits on the high side. One case of our own
+tests is a listed miss, which does not fail CI: an ideal 6-bit quantizer
+reads 0.21 dB above 6.02 N + 1.76 dB through the spectrum code, against a
+0.2 dB tolerance (`tests/test_model_figures.py`, see `doc/failures.md`).
 
 ## Set-up and use
 
@@ -372,12 +433,6 @@ yet.
 | `signoff/latch.toml` | analog | the drawn latch alone: DRC, LVS, extraction and the decision time at the four corners with the preamplifier as a schematic |
 | `signoff/crossed.toml` | models | the short block benches at ten crossed corners, with limits of its own |
 
-At the CI run above, `signoff/pending` held one item of our own, which no
-check reads:
-
-```
-datasheet                    the datasheet with every figure marked model, schematic or extracted is written from the CI run of the model
-```
-
-The next commit added the datasheet, `doc/datasheet.md`, with its plots
-from that run, and the list now has no entries.
+At the CI run above, `signoff/pending` had no entries, and it has none now.
+The comparator's decision-time budget of the drawn latch, which no row
+bounds, is missed in slow mode (see Budgets of the drawn blocks).

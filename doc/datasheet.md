@@ -9,7 +9,7 @@ with redundancy. Its real weights are found by a foreground least-squares
 calibration, and the corrected word carries a quarter LSB.
 
 Every figure below comes from one run of `.ci/run` in a clean clone of
-commit 74c64ae with an empty HOME, on 8 cores on 2026-12-20. Each is
+commit 3109ed7 with an empty HOME, on 8 cores on 2026-12-20. Each is
 labelled by where it comes from:
 
 | Label | Meaning |
@@ -79,64 +79,70 @@ model, and the fitted offset is reported but not applied.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| SNDR after calibration, 4.90 MHz at 10 MS/s, -0.5 dBFS, corrected word | 50.12 | 50.66 | 50.92 | dB | at least 45 | model |
-| SNDR of the calibrated 8-bit code, same record | 47.00 | 47.23 | 47.26 | dB | | model |
-| SFDR after calibration, corrected word | 71.06 | 71.06 | 72.12 | dB | at least 55 (stretch) | model |
-| INL after calibration, largest, end-point line | 0.505 | 0.505 | 0.676 | LSB | at most 1.0 | model |
-| DNL after calibration, least | -0.859 | -0.734 | -0.719 | LSB | above -1 | model |
-| Model against transistors, 16 DC codes, largest difference | 0 | 0 | 1 | LSB | at most 1 | model and extracted |
-| DC code error, 16 levels and two rail inputs, nominal weights | 0 | 0 | 2 | LSB | at most 3 | extracted |
+| SNDR after calibration, 4.90 MHz at 10 MS/s, -0.5 dBFS, corrected word | 50.42 | 50.77 | 51.14 | dB | at least 45 | model |
+| SNDR of the calibrated 8-bit code, same record | 47.01 | 47.42 | 47.51 | dB | | model |
+| SFDR after calibration, corrected word | 71.97 | 72.61 | 73.49 | dB | at least 55 (stretch) | model |
+| INL after calibration, largest, end-point line | 0.526 | 0.526 | 0.679 | LSB | at most 1.0 | model |
+| DNL after calibration, least | -0.828 | -0.750 | -0.703 | LSB | above -1 | model |
+| Model against transistors, 16 DC codes, largest difference | 1 | 1 | 1 | LSB | at most 1 | model and extracted |
+| Model against transistors, 16 DC levels, largest difference of x | 0.78 | 0.78 | 0.83 | LSB | | model and extracted |
+| DC code error, 16 levels and two rail inputs, nominal weights | 1 | 1 | 2 | LSB | at most 3 | extracted |
 | Conversions after the supply ramp to a good code | 1 | 2 | 2 | | at most 2 | extracted |
-| Power, 10 MS/s | | 0.397 | | mW | at most 1.8 | extracted |
-| Power, 2 MS/s | | 0.110 | | mW | at most 0.4 | extracted |
-| Sampler SFDR, 4.9 MHz at 10 MS/s | 96.1 | 105.1 | 110.6 | dB | at least 60 | extracted |
-| Comparator decision time at 1 mV, 10 MS/s mode | 0.31 | 0.42 | 0.56 | ns | at most 3 | schematic |
-| Comparator decision time at 1 mV, 2 MS/s mode | 0.29 | 0.39 | 0.66 | ns | at most 12 | schematic |
-| Preamplifier input noise, 10 MS/s mode (.noise estimate) | 0.279 | 0.343 | 0.451 | mV rms | at most 0.6 | schematic |
-| Latch noise referred to the input (estimate) | 0.256 | 0.256 | 0.297 | mV rms | | schematic |
-| kT/C noise, differential | 0.105 | 0.126 | 0.151 | mV rms | | extracted |
-| Comparator offset, untrimmed, sigma of 16 samples | | 4.63 | | mV | | schematic |
-| Redundancy margin, least over the bits | 0.129 | 0.163 | 0.201 | LSB | above 0 | extracted |
-| Top-plate droop over one 2 MS/s conversion at 105 C | 0.0015 | 0.0065 | 0.0065 | mV | at most 3 (stretch) | extracted |
+| Power, 10 MS/s | | 0.416 | | mW | at most 1.8 | extracted |
+| Power, 2 MS/s | | 0.114 | | mW | at most 0.4 | extracted |
+| Sampler SFDR, 4.9 MHz at 10 MS/s | 89.6 | 96.5 | 105.1 | dB | at least 60 | extracted |
+| Comparator decision time at 1 mV, 10 MS/s mode | 0.35 | 0.46 | 0.63 | ns | at most 3 | extracted |
+| Comparator decision time at 1 mV, 2 MS/s mode | 0.35 | 0.49 | 0.84 | ns | at most 12 | extracted |
+| Preamplifier input noise, 10 MS/s mode (.noise estimate) | 0.257 | 0.314 | 0.406 | mV rms | at most 0.6 | extracted |
+| Latch noise referred to the input (estimate) | 0.234 | 0.234 | 0.269 | mV rms | | extracted |
+| kT/C noise, differential | 0.104 | 0.126 | 0.151 | mV rms | | extracted |
+| Comparator offset, untrimmed, sigma of 16 samples | | 2.89 | | mV | | extracted |
+| Redundancy margin, least over the bits | 0.134 | 0.168 | 0.206 | LSB | above 0 | extracted |
+| Top-plate droop over one 2 MS/s conversion at 105 C | 0.0015 | 0.0059 | 0.0059 | mV | at most 3 (stretch) | extracted |
 
 The power excludes the controller and the bench's bridges. The comparator
 offset comes from mismatch samples at tt; a corner run has none, so the
-model bench's offset at each corner is the systematic part alone (below the
-search step of 31 uV).
+model bench's offset at each corner is the systematic part alone (0.05 to 0.14 mV).
 
 ## Model parameters per corner
 
 The model bench simulates these at each corner and then runs the
-calibration and the figures above. Weights come from the radix deck on the
-extracted ladder, noise from .noise (estimates, since ngspice has no
-periodic noise), kT/C from the sampled capacitance in the extracted netlist,
-and the sampler's distortion from a cubic fit of the sampler deck's held
-samples.
+calibration and the figures above, all on the extracted blocks. Weights
+come from the radix deck, noise from .noise (estimates, since ngspice has
+no periodic noise), kT/C from the sampled capacitance in the extracted
+netlist, and the sampler's gain and distortion from a cubic fit of the
+sampler deck's held samples.
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
-| w1 | 133.39 | 134.46 | 134.40 | 132.21 | LSB |
-| w2 .. w5 | 69.47, 37.40, 20.12, 10.83 | 70.15, 37.99, 20.55, 11.12 | 70.12, 37.97, 20.54, 11.12 | 68.68, 36.73, 19.62, 10.49 | LSB |
-| w6 .. w9 | 5.81, 3.10, 1.62, 0.79 | 6.00, 3.22, 1.69, 0.82 | 6.00, 3.22, 1.69, 0.82 | 5.59, 2.97, 1.54, 0.74 | LSB |
-| Preamplifier noise, gain | 0.343, 4.74 | 0.279, 5.86 | 0.399, 4.77 | 0.451, 3.77 | mV rms, V/V |
-| Latch noise at its input, referred | 1.21, 0.256 | 1.72, 0.294 | 1.41, 0.297 | 1.10, 0.291 | mV rms |
+| w1 | 132.62 | 133.77 | 133.71 | 131.34 | LSB |
+| w2 .. w5 | 69.06, 37.19, 20.00, 10.76 | 69.79, 37.79, 20.45, 11.06 | 69.76, 37.77, 20.44, 11.06 | 68.22, 36.49, 19.49, 10.42 | LSB |
+| w6 .. w9 | 5.78, 3.09, 1.61, 0.78 | 5.97, 3.21, 1.69, 0.82 | 5.97, 3.21, 1.68, 0.82 | 5.55, 2.95, 1.53, 0.74 | LSB |
+| Preamplifier noise, gain | 0.314, 4.69 | 0.257, 5.76 | 0.368, 4.73 | 0.406, 3.76 | mV rms, V/V |
+| Latch noise at its input, referred | 1.10, 0.234 | 1.55, 0.269 | 1.27, 0.269 | 0.99, 0.264 | mV rms |
 | Sampled capacitance, p and n | 519, 523 | 588, 592 | 588, 592 | 455, 459 | fF |
-| Sampler HD2, HD3 | -131, -106 | -110, -115 | -112, -102 | -130, -95 | dBc |
+| Sampler gain | 0.9983 | 0.9985 | 0.9984 | 0.9980 | |
+| Sampler HD2, HD3 | -118, -92 | -109, -99 | -114, -90 | -126, -94 | dBc |
+| Comparator offset, systematic | 0.078 | 0.047 | 0.078 | 0.141 | mV |
 
 ## Controller
 
 `sar_ctrl` maps to 147 sky130_fd_sc_hd cells (26 flops) and is placed and
 routed at 8.33 ns by the kit's stock flow with its slow and fast Liberty
-corners. The comparator's decision is constrained to arrive 5.79 ns after
+corners. The comparator's decision is constrained to arrive 6.18 ns after
 the rising edge: the falling edge at 4.17 ns, twice the comparator's worst
-decision time at ss_cold (0.66 ns) and 0.3 ns for the SR latch.
+decision time at ss_cold (0.86 ns, simulated by the flow script on the
+extracted preamplifier and latch with a 10 ps step limit) and 0.3 ns for the
+SR latch.
 
 | Parameter | Value | Unit | Limit | Source |
 |---|---|---|---|---|
-| Setup slack, worst (ss_n40C_1v60) | 0.536 | ns | at least 0 | routed |
-| Hold slack, worst (ff_n40C_1v95) | 0.209 | ns | at least 0 | routed |
+| Setup slack, worst (ss_n40C_1v60) | 0.279 | ns | at least 0 | routed |
+| Setup slack at ss_100C_1v60 | 0.492 | ns | at least 0 | routed |
+| Hold slack, worst (ff_n40C_1v95) | 0.210 | ns | at least 0 | routed |
 | Route and antenna violations | 0 | | 0 | routed |
-| Clock to slowest register output, ss_n40C_1v60 | 1.80 | ns | | routed |
+| Clock to slowest register output, ss_n40C_1v60 | 1.83 | ns | | routed |
+| Comparator decision time at ss_cold, 10 ps step, fast and slow mode | 0.66, 0.86 | ns | budget 0.75 | extracted |
 | Self-checking bench, failed checks | 0 | | 0 | RTL in Icarus |
 | Outputs unknown after reset | 0 | | 0 | RTL in Icarus |
 
