@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,6 +10,7 @@ from benches.decks import corner_deck, log_problems, read_figures, require
 from benches.distortion import cubic_fit, harmonic_dbc, input_gain
 from benches.model import view
 from benches.netlist import subckt_lines
+from benches.sampler import INPUT_PEAK_V
 from benches.top_plate import (capacitor_parameter_file, kit_mim, ktc_mv, ladder_capacitors, reduced_capacitance,
                                spice_number, top_plate_capacitances)
 from model.conversion import MeasurementError
@@ -263,3 +266,11 @@ def test_source_lines_name_the_view():
     netlist = "* The cells of bench model\n* ladder, extracted by Magic\n.subckt ladder a\n.ends\n* sampler\n"
     assert view(netlist, "ladder") == "extracted ladder"
     assert view(netlist, "sampler") == "sampler schematic"
+
+
+def test_sampler_input_peak_matches_the_deck():
+    # The gain divides by INPUT_PEAK_V, so the deck's two sines must add up to it
+    deck = (Path(__file__).resolve().parent.parent / "benches/sampler.sp").read_text()
+    amplitudes = [float(value) for value in re.findall(r"^vinput[pn] \S+ 0 sin\(\{vcm\} (\S+) 4\.9meg\)", deck, re.M)]
+    assert len(amplitudes) == 2
+    assert amplitudes[0] - amplitudes[1] == pytest.approx(INPUT_PEAK_V)
