@@ -84,11 +84,15 @@ pytest: setup
 # Every configuration at once, each with its own log, printed whole when its run ends
 signoff:
 	@mkdir -p $(LOGS)
+	@rm -f $(LOGS)/*.time $(LOGS)/*.cpu
 	@$(MAKE) --no-print-directory --keep-going --jobs=$(words $(RUNS)) --output-sync=target $(RUNS)
 
 $(RUNS): signoff-%: setup all
 	@cores=$(if $(filter signoff/$*.toml,$(MAIN)),$(MAIN_CORES),$(if $(filter signoff/$*.toml,$(PAIRED)),2,1)); \
+	start=$$(date +%s); \
 	signoff run -j $$cores signoff/$*.toml > $(LOGS)/$*.log 2>&1; status=$$?; \
+	times > $(LOGS)/$*.cpu; \
+	echo "$* $$cores $$(( $$(date +%s) - start )) $$(awk -f .ci/cpu.awk $(LOGS)/$*.cpu) $$status" > $(LOGS)/$*.time; \
 	echo "== signoff run -j $$cores signoff/$*.toml, exit $$status"; \
 	cat $(LOGS)/$*.log; \
 	exit $$status

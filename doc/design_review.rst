@@ -349,3 +349,81 @@ run covers them so far.
      - low
      - It says before the run what it converts and how long it takes.
      - ``make convert`` on a clean clone.
+
+Review of the interleaved plan
+------------------------------
+
+The plan for a second channel, interleaved to 20 MS/s, was reviewed against
+the specification, the whole plan and the design with every block drawn.
+The reviewer read the kit's model and Liberty files and the project's
+netlists and ran small numpy checks with ``model/``. Nothing was simulated,
+synthesized or drawn. Only the first finding concerns a part that exists
+today, the CI run, so the others are covered by no run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CI took 273 CPU minutes on a clean clone of the built design, with no
+       interleaved bench. The interleaved configuration, costed from the
+       present runs, adds 90 to 135 CPU minutes at four corners. At the
+       usual packing 220 CPU minutes is 39 minutes on 8 cores and
+       110 minutes on 2, against the 120 minutes that a CI run may take.
+     - high
+     - The cuts come first and alone, to at most 180 CPU minutes and
+       30 minutes on 8 cores. The sampler and comparator decks are made
+       shorter, the power bench's slow half is shortened, and the agreement
+       is read from the ``dc_codes`` run, whose row the lock now reads as
+       ``dc_codes.agreement_lsb``. Each cut is compared with the run before
+       it. The interleaved configuration runs in CI at tt only, with the
+       skew also at ss_cold, within 35 CPU minutes; its other corners and
+       mismatch samples become ``make interleaved``.
+     - ``.ci/run``, which prints the CPU minutes and wall time of the whole
+       run and the wall time of each configuration; the README's CI
+       section gives them with the run that made them.
+   * - The skew rows (5 ps systematic, 10 ps sigma) allow 35 ps at three
+       sigma, which gives an image tone of -59.3 dBc against a planned row
+       of -65 dBc. The sigma was to be measured at tt alone, while the
+       retiming flop's delay, and with it its mismatch, is 0.37 ns at tt
+       and 0.69 ns at ss_n40C_1v60.
+     - high
+     - Sigma at most 8 ps at tt and at ss_cold. The ss_cold figure is
+       estimated from the tt samples and the ratio of the two corners'
+       turn-off delays, because mismatch samples run at the typical corner
+       only. 29 ps at three sigma gives -61 dBc, and the image row becomes
+       -58 dBc.
+     - Covered by no run yet: the second channel is not built.
+   * - Stopping channel B put its register back in the sample state after
+       the sampler had opened. With a rail input the P plate then sits at
+       2.26 V and the N plate at -0.46 V for the whole stop, over 1.95 V
+       across the open switch. A restart turned the sampler on only after
+       the register's return, with the plate up to 1.2 V from the input.
+     - medium
+     - B stops by holding ``samplenext`` low from its cycle 10, so the final
+       code stays on the ladder with the plates balanced. It restarts
+       through cycle 10 with its latch clock off, so that its sampler turns
+       on before the register returns.
+     - Covered by no run yet: the second channel is not built.
+   * - One offset register per channel cannot serve both modes. In slow
+       mode the preamplifier's gain falls from about 4.7 to 2.4 or less, so
+       the latch's share of the offset at least doubles and the difference
+       between the channels moves by 2.7 to 4 mV sigma. Calibrated in fast
+       mode and run in slow mode, the fs/2 tone is -51.7 dBc at one sigma.
+     - medium
+     - An offset register for each mode and channel, selected by ``mode``
+       and written by a calibration in that mode. The model adds a 4 MS/s
+       case with the slow-mode offset sigma.
+     - Covered by no run yet: the pair's logic and model are not built.
+   * - The row for B's current while stopped conflicted with the bias kill.
+       With the bench's 10 uA source on, its current flows through the kill
+       to vss, ten times the 1 uA limit. With the source off, the kill is
+       never exercised.
+     - low
+     - ``ibiasb`` comes from a bench source of its own. B's stopped current
+       is read on vdd alone, and the sunk bias current is printed beside it
+       and counted in the pair's power.
+     - Covered by no run yet: the second channel is not built.
