@@ -1,14 +1,20 @@
-"""Codes, code error, over-range, start-up, ladder node range and bootstrap stress of the dc_codes bench."""
+"""Whole converter on 16 DC levels and two rail inputs at one corner, and the error model against it."""
 
+import argparse
 import os
 from pathlib import Path
 
 import numpy as np
 
+from benches.decks import Corner, project_deck, read_figures, require, run_deck
+from benches.distortion import input_gain
+from benches.model import SAMPLER_STEP, simulate_sampler, simulate_weights, view
 from benches.records import read_wrdata, run_post
+from benches.sampler import INPUT_PEAK_V, SIGNAL_BIN
 from benches.stress import device_stress, mos_terminals
-from model.conversion import (LSB_VOLTS, MeasurementError, code8, estimate, first_good, high_pulses, overrange_error,
-                              read_weights, words_from_waveform, worst_error)
+from model.adc import Parameters, decision_residues
+from model.conversion import (BITS, LSB_VOLTS, MeasurementError, code8, estimate, first_good, high_pulses,
+                              ideal_level_volts, overrange_error, read_weights, words_from_waveform, worst_error)
 
 LEVELS = [8, 248, 24, 232, 40, 216, 56, 200, 72, 184, 88, 168, 104, 152, 120, 136]
 STARTUP = 3
@@ -18,6 +24,7 @@ SAMPLER_NODES = ["gate", "boost", "base", "enable", "track", "reset", "hold"]
 SIDES = {"p": ("vinp", "topp"), "n": ("vinn", "topn")}
 LADDER_NODES = [f"node{side}{k}" for side in "pn" for k in range(2, 10)]
 NOMINAL_WEIGHTS = Path("benches/nominal_weights.txt")
+SEED = 1
 
 # rail conversion just before a level: its name and its code
 RAILS = {24: ("high", 255), 232: ("low", 0)}
@@ -71,28 +78,83 @@ def print_range(label, time, nodes, start, stop):
     return low, high
 
 
-def conversion_estimates(record):
-    """Input estimates in LSB of every planned conversion in a record, with the nominal weights."""
+def conversion_words(record):
+    """Decisions d1..d9 of every planned conversion in a record."""
     bits = np.column_stack([record[f"d{k}"] for k in range(1, 10)])
-    words = words_from_waveform(record["time"], record["valid"], bits, 0.5 * record["vdd"].max())
+    words = np.asarray(words_from_waveform(record["time"], record["valid"], bits, 0.5 * record["vdd"].max()))
     plan = conversion_plan()
     if len(words) != len(plan):
         raise MeasurementError(f"{len(words)} conversions in the record, expected {len(plan)}")
-    return estimate(words, read_weights(NOMINAL_WEIGHTS))
+    return words
 
 
-def conversion_codes(record):
-    """8-bit codes of every planned conversion in a record, reconstructed with the nominal weights."""
-    return code8(conversion_estimates(record))
+def level_rows(values):
+    """Rows of a per-conversion array that belong to the 16 levels, in the order of LEVELS."""
+    plan = conversion_plan()
+    values = np.asarray(values)
+    if len(values) != len(plan):
+        raise MeasurementError(f"{len(values)} conversions, expected {len(plan)}")
+    return values[[index for index, (kind, _) in enumerate(plan) if kind == "level"]]
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    record = read_wrdata(folder / "dc_codes.txt", record_names())
+def sampler_gain(corner):
+    """Linear gain of the sampler at the corner, from the sampler deck's held samples."""
+    return input_gain(simulate_sampler(corner), SIGNAL_BIN, INPUT_PEAK_V)
+
+
+def model_decisions(weights, gain):
+    """Decisions of the 16 levels from the model, with the residue in volts that each was taken on.
+
+    The model runs noise-free with zero offset and no sampler distortion, as
+    the transistor run has no noise and no mismatch, but with the sampler's
+    linear gain.
+    """
+    parameters = Parameters(weights, gain=gain)
+    return decision_residues(ideal_level_volts(np.array(LEVELS)), parameters, np.random.default_rng(SEED))
+
+
+def largest_difference(first, second):
+    first, second = np.asarray(first), np.asarray(second)
+    if first.shape != second.shape or first.size == 0:
+        raise MeasurementError("two lists of one non-zero length are needed")
+    return np.abs(first - second).max()
+
+
+def parting_residues(transistor_words, model_words, residues, differing):
+    """Where the two words of each marked row first part: (row, decision 1..9, model residue in mV)."""
+    transistor_words, model_words = np.asarray(transistor_words), np.asarray(model_words)
+    residues, differing = np.asarray(residues, dtype=float), np.asarray(differing)
+    rows = len(differing)
+    if differing.shape != (rows,) or differing.dtype != bool or rows == 0:
+        raise MeasurementError("the differing rows must be marked in one non-empty list of booleans")
+    for name, matrix in (("transistor", transistor_words), ("model", model_words), ("residue", residues)):
+        if matrix.shape != (rows, BITS):
+            raise MeasurementError(f"{name} matrix is {matrix.shape}, expected ({rows}, {BITS})")
+    for name, words in (("transistor", transistor_words), ("model", model_words)):
+        if not np.isin(words, (0, 1)).all():
+            raise MeasurementError(f"{name} decisions must be 0 or 1")
+    if not np.isfinite(residues).all():
+        raise MeasurementError("residues must be finite")
+
+    partings = []
+    for row in np.flatnonzero(differing):
+        parted = np.flatnonzero(transistor_words[row] != model_words[row])
+        if parted.size == 0:
+            raise MeasurementError(f"row {row} is marked as differing, but its decisions are equal")
+        partings.append((int(row), int(parted[0]) + 1, float(residues[row, parted[0]] * 1e3)))
+    return partings
+
+
+def largest_residue(partings):
+    """Largest magnitude of the residues in mV, zero without partings."""
+    return max((abs(residue) for _, _, residue in partings), default=0.0)
+
+
+def print_codes(record, words):
     time = record["time"]
     starts, ends = high_pulses(time, record["valid"], 0.5 * record["vdd"].max())
     plan = conversion_plan()
-    codes = conversion_codes(record)
+    codes = code8(estimate(words, read_weights(NOMINAL_WEIGHTS)))
     expected = np.array([code for _, code in plan])
     startup = first_good(np.abs(codes - expected)[:STARTUP], LIMIT_LSB)
 
@@ -140,6 +202,66 @@ def main():
         volts, device, pair = device_stress(time, voltages, devices, STRESS_TIME)
         print(f"largest bootstrap stress, {side} side: {device} {pair}")
         print(f"bootstrap_{side}_max_v = {volts:.4f}")
+
+
+def print_agreement(corner, netlist, transistor_words):
+    ladder = view(netlist, "ladder")
+    weights = simulate_weights(corner)
+    print(f"weights: radix deck (benches/radix.sp), {ladder}")
+    for k, weight in enumerate(weights, start=1):
+        print(f"w{k}_lsb = {weight:.4f}")
+
+    gain = sampler_gain(corner)
+    print(f"sampler gain: sampler deck (benches/sampler.sp) with a {SAMPLER_STEP} step limit, "
+          f"{view(netlist, 'sampler')}, linear term of the cubic fit")
+    print(f"sampler_gain = {gain:.5f}")
+
+    table = read_weights(NOMINAL_WEIGHTS)
+    model_words, residues = model_decisions(weights, gain)
+    transistors, model = estimate(transistor_words, table), estimate(model_words, table)
+    transistor_codes, model_codes = code8(transistors), code8(model)
+    print(f"transistor codes: dc_codes deck (benches/dc_codes.sp), {ladder}, nominal weight table")
+    print("model codes: the weights and sampler gain above, noise-free, zero offset, no sampler distortion, "
+          "nominal weight table")
+    for level, transistor, modelled, x_transistor, x_model in zip(LEVELS, transistor_codes, model_codes,
+                                                                   transistors, model):
+        print(f"code_transistor_c{level:03d} = {transistor}")
+        print(f"code_model_c{level:03d} = {modelled}")
+        print(f"level {level}: x transistors {x_transistor:.4f} LSB, model {x_model:.4f} LSB")
+    print(f"agreement_lsb = {int(largest_difference(model_codes, transistor_codes))}")
+    print(f"agreement_x_lsb = {largest_difference(model, transistors):.4f}")
+
+    # Model residue at the first decision where the words part
+    partings = parting_residues(transistor_words, model_words, residues, model_codes != transistor_codes)
+    for row, decision, residue in partings:
+        print(f"level {LEVELS[row]}: transistors {''.join(map(str, transistor_words[row]))}, "
+              f"model {''.join(map(str, model_words[row]))}, first apart at d{decision}, "
+              f"model residue {residue:.3f} mV")
+    if partings:
+        print(f"agreement_residue_mv = {largest_residue(partings):.3f}")
+    else:
+        print("model and transistors give every level the same code, so no residue")
+        print("agreement_residue_mv = 0")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--converter-only", action="store_true",
+                        help="the converter alone, without radix, sampler and model (or JABIRU_CONVERTER_ONLY=1)")
+    arguments = parser.parse_args()
+    converter_only = arguments.converter_only or os.environ.get("JABIRU_CONVERTER_ONLY", "") not in ("", "0")
+
+    corner = Corner()
+    log = run_deck(corner, "dc_codes", project_deck(corner, "benches/dc_codes.sp", "dc_codes at the corner"))
+    record = read_wrdata(corner.folder / "dc_codes.txt", record_names())
+    words = conversion_words(record)
+    print(f"hold_delay_ns = {require(read_figures(log), ['hold_delay_ns'], 'dc_codes')[0]:g}")
+    print_codes(record, words)
+    if converter_only:
+        print("converter alone: no radix, sampler or model run")
+        return
+
+    print_agreement(corner, corner.netlist.read_text(), level_rows(words))
 
 
 if __name__ == "__main__":

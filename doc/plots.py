@@ -36,11 +36,11 @@ def model_arrays(run, corner):
 
 
 def agreement_codes(run, corner):
-    """Transistor and model codes of the 16 levels, from the agreement bench's log."""
+    """Transistor and model codes of the 16 levels, from the dc_codes bench's log."""
     codes = {"transistor": {}, "model": {}}
-    log = bench_folder(run, "agreement", corner) / "command.log"
+    log = bench_folder(run, "dc_codes", corner) / "command.log"
     if not log.is_file():
-        raise MeasurementError(f"no agreement log at {log}")
+        raise MeasurementError(f"no dc_codes log at {log}")
     for line in log.read_text().splitlines():
         match = CODE.match(line.strip())
         if match:

@@ -54,8 +54,12 @@ def held(volts, parameters, rng):
     return distorted + rng.normal(0.0, parameters.ktc_mv * 1e-3, volts.shape)
 
 
-def convert(volts, parameters, rng):
-    """Decisions d1..d9 (N x 9 of 0 and 1) for differential inputs in volts."""
+def decision_residues(volts, parameters, rng):
+    """Decisions d1..d9 (N x 9 of 0 and 1) and the residue in volts that each was taken on.
+
+    The residue is the held sample less the DAC value and the threshold,
+    before the decision noise is added.
+    """
     volts = np.asarray(volts, dtype=float)
     if volts.ndim != 1 or volts.size == 0 or not np.isfinite(volts).all():
         raise MeasurementError("inputs must be a non-empty vector of finite volts")
@@ -68,10 +72,17 @@ def convert(volts, parameters, rng):
     # DAC value sum(bj wj) - w1 starts at 0 in the sample state 1 0000 0000
     dac = np.zeros_like(sample)
     decisions = np.zeros((len(sample), BITS), dtype=int)
+    residues = np.zeros((len(sample), BITS))
     for k in range(BITS):
+        residues[:, k] = (sample - dac - threshold) * LSB_VOLTS
         decision = sample - dac + rng.normal(0.0, noise, sample.shape) > threshold
         decisions[:, k] = decision
         dac -= np.where(decision, 0.0, weights[k])
         if k + 1 < BITS:
             dac += weights[k + 1]
-    return decisions
+    return decisions, residues
+
+
+def convert(volts, parameters, rng):
+    """Decisions d1..d9 (N x 9 of 0 and 1) for differential inputs in volts."""
+    return decision_residues(volts, parameters, rng)[0]

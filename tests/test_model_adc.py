@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.adc import Parameters, convert, held
+from model.adc import Parameters, convert, decision_residues, held
 from model.conversion import LSB_VOLTS, MeasurementError, code8, estimate
 
 BINARY = [128, 64, 32, 16, 8, 4, 2, 1, 0.5]
@@ -31,6 +31,28 @@ def test_worked_sub_binary_word():
     decisions = convert(np.array([50 * LSB_VOLTS]), Parameters(NOMINAL), rng())
     assert decisions[0].tolist() == [1, 0, 1, 0, 1, 0, 0, 1, 0]
     assert estimate(decisions, NOMINAL)[0] == pytest.approx(37.4043 + 10.8269 + 1.6236 + 0.7866 / 2)
+
+
+def test_residues_of_a_worked_word():
+    # 50.3 LSB on the binary ladder against DAC values 0, 64, 32, 48, 56, 52, 50, 51, 50.5
+    decisions, residues = decision_residues(np.array([50.3 * LSB_VOLTS]), Parameters(BINARY), rng())
+    assert decisions[0].tolist() == [1, 0, 1, 1, 0, 0, 1, 0, 0]
+    assert residues[0] / LSB_VOLTS == pytest.approx([50.3, -13.7, 18.3, 2.3, -5.7, -1.7, 0.3, -0.7, -0.2])
+
+
+def test_residues_take_off_gain_and_offset():
+    parameters = Parameters(BINARY, offset_mv=2.0, gain=0.5)
+    decisions, residues = decision_residues(np.array([0.1]), parameters, rng())
+    assert residues[0, 0] == pytest.approx(0.05 - 2e-3)
+    assert residues[0, 1] == pytest.approx(0.05 - 64 * LSB_VOLTS - 2e-3)
+    assert np.array_equal(decisions, (residues > 0).astype(int))
+
+
+def test_convert_gives_the_decisions_of_the_residues():
+    parameters = Parameters(NOMINAL, preamp_noise_mv=0.7, ktc_mv=0.4, distortion=(0.01, -0.02), gain=0.98)
+    volts = np.linspace(-0.8, 0.8, 501)
+    decisions, _ = decision_residues(volts, parameters, rng())
+    assert np.array_equal(convert(volts, parameters, rng()), decisions)
 
 
 @pytest.mark.parametrize("offset_mv", [3.0, -3.0])

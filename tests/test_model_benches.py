@@ -5,7 +5,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.agreement import largest_difference
 from benches.decks import corner_deck, log_problems, read_figures, require
 from benches.distortion import cubic_fit, harmonic_dbc, input_gain
 from benches.model import view
@@ -248,19 +247,7 @@ def test_garbled_sampler_records_fail():
         cubic_fit(off_bin, SIGNAL_BIN)
 
 
-# agreement
-
-def test_largest_difference_either_way():
-    assert largest_difference([8, 248, 24], [8, 246, 25]) == 2
-    assert largest_difference([8, 246, 25], [8, 248, 24]) == 2
-    assert largest_difference([10, 20], [11, 20]) == 1
-    assert largest_difference([1.25, -3.5], [1.0, -3.0]) == 0.5
-    assert largest_difference([1.0, -3.0], [1.25, -3.5]) == 0.5
-    with pytest.raises(MeasurementError):
-        largest_difference([1, 2], [1])
-    with pytest.raises(MeasurementError):
-        largest_difference([], [])
-
+# source lines
 
 def test_source_lines_name_the_view():
     netlist = "* The cells of bench model\n* ladder, extracted by Magic\n.subckt ladder a\n.ends\n* sampler\n"
