@@ -68,10 +68,9 @@ setup:
 convert: setup all
 	@echo "dc_codes at tt: the whole converter on transistors, its four analog blocks extracted and the"
 	@echo "controller in d_cosim, converts 16 DC levels and two rail inputs. The transient takes about"
-	@echo "3 minutes on one core and prints nothing until it ends. In CI the same bench also runs the"
-	@echo "radix and sampler decks and compares the model's codes with these. That row (model_agreement)"
-	@echo "is not measured here, so signoff lists it and exits non-zero even when every code is met."
-	JABIRU_CONVERTER_ONLY=1 signoff sim signoff/adc.toml dc_codes --corner tt
+	@echo "3 minutes on one core and prints nothing until it ends. CI runs the same bench with the model's"
+	@echo "agreement after it (signoff/adc.toml)."
+	signoff sim sweeps/convert.toml dc_codes --corner tt
 
 weights: $(COSIM) layout
 	JABIRU_FIRST_TABLE=1 signoff sim signoff/adc.toml radix --corner tt

@@ -1,7 +1,6 @@
 """Whole converter on 16 DC levels and two rail inputs at one corner, and the error model against it."""
 
 import argparse
-import os
 from pathlib import Path
 
 import numpy as np
@@ -247,9 +246,8 @@ def print_agreement(corner, netlist, transistor_words):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--converter-only", action="store_true",
-                        help="the converter alone, without radix, sampler and model (or JABIRU_CONVERTER_ONLY=1)")
+                        help="the converter alone, without radix, sampler and model")
     arguments = parser.parse_args()
-    converter_only = arguments.converter_only or os.environ.get("JABIRU_CONVERTER_ONLY", "") not in ("", "0")
 
     corner = Corner()
     log = run_deck(corner, "dc_codes", project_deck(corner, "benches/dc_codes.sp", "dc_codes at the corner"))
@@ -257,7 +255,7 @@ def main():
     words = conversion_words(record)
     print(f"hold_delay_ns = {require(read_figures(log), ['hold_delay_ns'], 'dc_codes')[0]:g}")
     print_codes(record, words)
-    if converter_only:
+    if arguments.converter_only:
         print("converter alone: no radix, sampler or model run")
         return
 
