@@ -9,20 +9,24 @@ from benches.distortion import cubic_fit, harmonic_dbc, input_gain
 from benches.ladder_weights import step_weights
 from benches.radix import EDGES, NODES
 from benches.records import read_wrdata, run_post
-from benches.sampler import INPUT_PEAK_V, SIGNAL_BIN, held_samples
+from benches.sampler import INPUT_PEAK_V, SIGNAL_CYCLES, held_samples
 from benches.netlist import subckt_lines
 from benches.top_plate import capacitor_parameter_file, kit_mim, ktc_mv, ladder_capacitors, top_plate_capacitances
 from model.adc import Parameters
 from model.conversion import MeasurementError
 from model.figures import evaluate
-from model.spectrum import sfdr_db
 
 SEED = 1
 
-# A 1 ns step limit puts the sampler's numerical floor near -129 dBc at tt
-# (-133 dBc at 250 ps) and HD3 within 1.5 dB of the 250 ps run at -105 dBc,
-# so harmonics near 80 dB stay resolved, in 50 s instead of 130 s.
+# With every block extracted, the held record's HD3 at tt reads -92.4 dBc at
+# a 1 ns step limit, -96.6 dBc at 250 ps and -86.7 dBc at 125 ps, so at this
+# level it is the integrator's rather than the sampler's. It stays 20 dB below
+# the model's own SFDR, and 1 ns takes less than half the time of 250 ps.
 SAMPLER_STEP = "1n"
+# The gain and the cubic need no coherent record: two settling conversions and
+# 50 held samples, fitted at the known input frequency, serve.
+SAMPLER_SAMPLES = 50
+SAMPLER_STOP = "5260n"
 LATCH_SETTLE_V = 0.01
 
 
@@ -63,10 +67,12 @@ def simulate_offset(corner):
 
 
 def simulate_sampler(corner):
+    """Held samples of the sampler deck at the corner, SAMPLER_SAMPLES of them at a SAMPLER_STEP limit."""
     text = project_deck(corner, "benches/sampler.sp", "sampler at the corner",
-                        replacements=[("set maxstep = 250p", f"set maxstep = {SAMPLER_STEP}")])
+                        replacements=[("set maxstep = 250p", f"set maxstep = {SAMPLER_STEP}"),
+                                      ("tran 20p 10260n 0 $maxstep uic", f"tran 20p {SAMPLER_STOP} 0 $maxstep uic")])
     run_deck(corner, "sampler", text)
-    return held_samples(corner.folder / "sampler.txt")
+    return held_samples(corner.folder / "sampler.txt", SAMPLER_SAMPLES)
 
 
 def sampled_capacitance(corner, netlist):
@@ -116,16 +122,16 @@ def main():
     print(f"offset_mv = {offset:.4f}")
 
     held = simulate_sampler(corner)
-    fit = cubic_fit(held, SIGNAL_BIN)
-    print(f"sampler distortion: sampler deck (benches/sampler.sp) with a {SAMPLER_STEP} step limit, "
-          f"{view(netlist, 'sampler')}, cubic fit of the held samples on their fundamental")
-    gain = input_gain(held, SIGNAL_BIN, INPUT_PEAK_V)
+    fit = cubic_fit(held, SIGNAL_CYCLES)
+    print(f"sampler distortion: sampler deck (benches/sampler.sp) with a {SAMPLER_STEP} step limit and "
+          f"{SAMPLER_SAMPLES} held samples, {view(netlist, 'sampler')}, cubic fit of the held samples on their "
+          f"fundamental at the input frequency")
+    gain = input_gain(held, SIGNAL_CYCLES, INPUT_PEAK_V)
     print(f"sampler_gain = {gain:.5f}")
     print(f"a2_per_v = {fit['a2']:.6g}")
     print(f"a3_per_v2 = {fit['a3']:.6g}")
-    print(f"hd2_dbc = {harmonic_dbc(held, SIGNAL_BIN, 2):.2f}")
-    print(f"hd3_dbc = {harmonic_dbc(held, SIGNAL_BIN, 3):.2f}")
-    print(f"sampler_sfdr_db = {sfdr_db(held, SIGNAL_BIN):.2f}")
+    print(f"hd2_dbc = {harmonic_dbc(held, SIGNAL_CYCLES, 2):.2f}")
+    print(f"hd3_dbc = {harmonic_dbc(held, SIGNAL_CYCLES, 3):.2f}")
 
     parameters = Parameters(weights, offset_mv=offset, preamp_noise_mv=preamp_noise, latch_noise_mv=latch_noise,
                             ktc_mv=ktc, distortion=(fit["a2"], fit["a3"]), gain=gain)

@@ -23,29 +23,36 @@ rsourcep sourcep vinp 50
 rsourcen sourcen vinn 50
 
 * samplers with their real load, the ladder in the sample state and the preamp held
+* The latch is left off. Behind the held preamp it moved no held sample by more
+* than 6 nV at tt or ss_hot, and it cost 5% of the run.
 xsamplep vinp topp sample vdd 0 sampler
 xsamplen vinn topn sample vdd 0 sampler
-xladder topp topn b1 0 0 0 0 0 0 0 0 rstl vrefp vrefn vcm vdd 0 ladder
-xpreamp topp topn prep pren ibias mode hold vcm vdd 0 preamp
-xlatch prep pren 0 latchp latchn vdd 0 latch
+xladder topp topn high 0 0 0 0 0 0 0 0 rstl vrefp vrefn vcm vdd 0 ladder
+xpreamp topp topn prep pren ibias high high vcm vdd 0 preamp
 
 * sampling in cycles 11, 0 and 1 of each conversion, reset in cycle 0
 vsample samplesource 0 pulse(0 {vdd} {11*T} {edge} {edge} {3*T - edge} {frame})
 vrstl rstlsource 0 pulse(0 {vdd} {12*T} {edge} {edge} {T - edge} {frame})
 xsamplebuffer samplesource 0 0 vddbench vddbench sample sky130_fd_sc_hd__buf_2
 xrstlbuffer rstlsource 0 0 vddbench vddbench rstl sky130_fd_sc_hd__buf_2
-xb1buffer vddbench 0 0 vddbench vddbench b1 sky130_fd_sc_hd__buf_2
-xholdbuffer vddbench 0 0 vddbench vddbench hold sky130_fd_sc_hd__buf_2
-xmodebuffer vddbench 0 0 vddbench vddbench mode sky130_fd_sc_hd__buf_1
+* b1, mode and hold stay high throughout and share one buffer
+xhighbuffer vddbench 0 0 vddbench vddbench high sky130_fd_sc_hd__buf_2
 csample sample 0 6f
 crstl rstl 0 6f
+
+* KLU gives the same held samples to 1e-11 V and saves a tenth of the run here.
+.option klu
 
 .control
 set num_threads=1
 save v(topp) v(topn) v(sample) v(vdd)
-* two settling conversions, then 100 samples. The 250 ps step limit leaves a
-* numerical floor near 100 dB; a 50 ps limit read 112 dB at tt.
-* The model bench finds this line by its text and sets a coarser limit.
+* two settling conversions, then 100 samples
+* Above about 85 dB the figure is the integrator's, not the sampler's. With
+* every block extracted, SFDR at tt reads 96.6 dB at this step limit, 86.7 dB
+* at 125 ps and 92.4 dB at 1 ns, but 108.5 dB at both 250 ps and 1 ns with
+* reltol = 1e-4 and chgtol = 1e-17 (ss_hot 107.0 dB against 89.6 dB here).
+* The model bench finds the next two lines by their text and sets a coarser
+* limit and a shorter record.
 set maxstep = 250p
 tran 20p 10260n 0 $maxstep uic
 wrdata sampler.txt v(topp) v(topn) v(sample) v(vdd)
@@ -56,6 +63,5 @@ wrdata sampler.txt v(topp) v(topn) v(sample) v(vdd)
 * judged alone.
 .include cells/ladder.spice
 .include cells/preamp.spice
-.include cells/latch.spice
 
 .end

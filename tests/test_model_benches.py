@@ -185,21 +185,24 @@ def test_kit_mim_at_a_corner():
 
 # sampler distortion
 
-def held_record(a2, a3, amplitude=0.8, offset=0.01):
-    volts = amplitude * np.sin(2 * np.pi * SIGNAL_BIN * np.arange(SAMPLES) / SAMPLES + 0.3)
+CYCLES = SIGNAL_BIN / SAMPLES
+
+
+def held_record(a2, a3, amplitude=0.8, offset=0.01, count=SAMPLES):
+    volts = amplitude * np.sin(2 * np.pi * CYCLES * np.arange(count) + 0.3)
     return offset + volts + a2 * volts ** 2 + a3 * volts ** 3
 
 
 @pytest.mark.parametrize("a2, a3", [(2e-3, -5e-3), (-5e-3, 2e-3), (0.0, 0.0)])
 def test_cubic_fit_recovers_the_polynomial(a2, a3):
-    fit = cubic_fit(held_record(a2, a3), SIGNAL_BIN)
+    fit = cubic_fit(held_record(a2, a3), CYCLES)
     assert fit["a2"] == pytest.approx(a2, abs=1e-9)
     assert fit["a3"] == pytest.approx(a3, abs=1e-9)
 
 
 def test_cubic_fit_of_a_scaled_record_keeps_a2_a3_in_volts():
     # twice the gain: the held voltage 2(v + a2 v^2 + a3 v^3) is u + a2/2 u^2 + a3/4 u^3 in u = 2v
-    fit = cubic_fit(2 * held_record(4e-3, -8e-3), SIGNAL_BIN)
+    fit = cubic_fit(2 * held_record(4e-3, -8e-3), CYCLES)
     assert fit["a2"] == pytest.approx(2e-3, abs=1e-9)
     assert fit["a3"] == pytest.approx(-2e-3, abs=1e-9)
 
@@ -207,45 +210,71 @@ def test_cubic_fit_of_a_scaled_record_keeps_a2_a3_in_volts():
 @pytest.mark.parametrize("gain", [0.996, 1.004])
 def test_input_gain_reads_the_fundamental(gain):
     # offset and distortion move neither the fundamental nor the gain
-    assert input_gain(held_record(2e-3, -5e-3, amplitude=0.8 * gain), SIGNAL_BIN, 0.8) == pytest.approx(gain, abs=1e-9)
-    assert input_gain(held_record(0.0, 0.0, amplitude=0.4 * gain), SIGNAL_BIN, 0.4) == pytest.approx(gain, abs=1e-9)
+    assert input_gain(held_record(2e-3, -5e-3, amplitude=0.8 * gain), CYCLES, 0.8) == pytest.approx(gain, abs=1e-9)
+    assert input_gain(held_record(0.0, 0.0, amplitude=0.4 * gain), CYCLES, 0.4) == pytest.approx(gain, abs=1e-9)
+
+
+@pytest.mark.parametrize("count", [50, 34])
+def test_short_record_fitted_at_the_input_frequency(count):
+    # 50 samples hold 24.5 input periods, 34 hold 16.66: neither is coherent
+    record = held_record(-3e-3, 6e-3, amplitude=0.8 * 0.997, count=count)
+    fit = cubic_fit(record, CYCLES)
+    assert fit["a2"] == pytest.approx(-3e-3, abs=1e-9)
+    assert fit["a3"] == pytest.approx(6e-3, abs=1e-9)
+    assert fit["c0"] == pytest.approx(0.01, abs=1e-9)
+    assert input_gain(record, CYCLES, 0.8) == pytest.approx(0.997, abs=1e-9)
 
 
 def test_garbled_gain_records_fail():
     with pytest.raises(MeasurementError):
-        input_gain(held_record(0.0, 0.0), SIGNAL_BIN, 0.0)
+        input_gain(held_record(0.0, 0.0), CYCLES, 0.0)
+    # a bin passed where periods per sample belong
     with pytest.raises(MeasurementError):
-        input_gain(held_record(0.0, 0.0), 60, 0.8)
+        input_gain(held_record(0.0, 0.0), SIGNAL_BIN, 0.8)
     record = held_record(0.0, 0.0)
     record[3] = np.inf
     with pytest.raises(MeasurementError):
-        input_gain(record, SIGNAL_BIN, 0.8)
+        input_gain(record, CYCLES, 0.8)
 
 
-def test_harmonics_fold_into_the_first_zone():
-    phase = 2 * np.pi * np.arange(SAMPLES) / SAMPLES
-    record = np.cos(SIGNAL_BIN * phase) + 1e-2 * np.cos(2 * SIGNAL_BIN * phase) + 1e-3 * np.cos(3 * SIGNAL_BIN * phase)
-    assert harmonic_dbc(record, SIGNAL_BIN, 2) == pytest.approx(-40, abs=1e-6)
-    assert harmonic_dbc(record, SIGNAL_BIN, 3) == pytest.approx(-60, abs=1e-6)
-    swapped = np.cos(SIGNAL_BIN * phase) + 1e-3 * np.cos(2 * SIGNAL_BIN * phase) + 1e-2 * np.cos(3 * SIGNAL_BIN * phase)
-    assert harmonic_dbc(swapped, SIGNAL_BIN, 2) == pytest.approx(-60, abs=1e-6)
-    assert harmonic_dbc(swapped, SIGNAL_BIN, 3) == pytest.approx(-40, abs=1e-6)
+@pytest.mark.parametrize("count", [SAMPLES, 50])
+def test_harmonics_alias_where_they_fall(count):
+    phase = 2 * np.pi * CYCLES * np.arange(count)
+    record = np.cos(phase) + 1e-2 * np.cos(2 * phase) + 1e-3 * np.cos(3 * phase)
+    assert harmonic_dbc(record, CYCLES, 2) == pytest.approx(-40, abs=1e-6)
+    assert harmonic_dbc(record, CYCLES, 3) == pytest.approx(-60, abs=1e-6)
+    swapped = np.cos(phase) + 1e-3 * np.cos(2 * phase + 1) + 1e-2 * np.cos(3 * phase - 2)
+    assert harmonic_dbc(swapped, CYCLES, 2) == pytest.approx(-60, abs=1e-6)
+    assert harmonic_dbc(swapped, CYCLES, 3) == pytest.approx(-40, abs=1e-6)
     with pytest.raises(MeasurementError):
-        harmonic_dbc(record, 25, 4)
+        harmonic_dbc(record, CYCLES, 4)
+
+
+def test_harmonics_that_cannot_be_told_apart_fail():
+    # the third harmonic of a third of the sample rate lands on DC, the second of a quarter on Nyquist
+    for cycles in (1 / 3, 0.25):
+        record = np.cos(2 * np.pi * cycles * np.arange(SAMPLES) + 0.3)
+        with pytest.raises(MeasurementError):
+            cubic_fit(record, cycles)
+    # 20 samples leave the aliased harmonics 0.4 periods apart from DC and the carrier
+    with pytest.raises(MeasurementError):
+        cubic_fit(held_record(1e-3, 1e-3, count=20), CYCLES)
 
 
 def test_garbled_sampler_records_fail():
     record = held_record(1e-3, 1e-3)
     record[10] = np.nan
     with pytest.raises(MeasurementError):
-        cubic_fit(record, SIGNAL_BIN)
+        cubic_fit(record, CYCLES)
     with pytest.raises(MeasurementError):
-        cubic_fit(np.zeros(SAMPLES), SIGNAL_BIN)
+        cubic_fit(np.zeros(SAMPLES), CYCLES)
     with pytest.raises(MeasurementError):
-        cubic_fit(held_record(1e-3, 1e-3), 60)
+        cubic_fit(held_record(1e-3, 1e-3), 0.6)
+    with pytest.raises(MeasurementError):
+        cubic_fit(held_record(1e-3, 1e-3)[:5], CYCLES)
     off_bin = np.sin(2 * np.pi * 20 * np.arange(SAMPLES) / SAMPLES)
     with pytest.raises(MeasurementError):
-        cubic_fit(off_bin, SIGNAL_BIN)
+        cubic_fit(off_bin, CYCLES)
 
 
 # agreement
