@@ -7,9 +7,9 @@ import numpy as np
 
 from benches.decks import Corner, project_deck, read_figures, require, run_deck
 from benches.distortion import input_gain
-from benches.model import SAMPLER_STEP, simulate_sampler, simulate_weights, view
+from benches.model import SAMPLER_SAMPLES, SAMPLER_STEP, simulate_sampler, simulate_weights, view
 from benches.records import read_wrdata, run_post
-from benches.sampler import INPUT_PEAK_V, SIGNAL_BIN
+from benches.sampler import INPUT_PEAK_V, SIGNAL_CYCLES
 from benches.stress import device_stress, mos_terminals
 from model.adc import Parameters, decision_residues
 from model.conversion import (BITS, LSB_VOLTS, MeasurementError, code8, estimate, first_good, high_pulses,
@@ -98,7 +98,7 @@ def level_rows(values):
 
 def sampler_gain(corner):
     """Linear gain of the sampler at the corner, from the sampler deck's held samples."""
-    return input_gain(simulate_sampler(corner), SIGNAL_BIN, INPUT_PEAK_V)
+    return input_gain(simulate_sampler(corner), SIGNAL_CYCLES, INPUT_PEAK_V)
 
 
 def model_decisions(weights, gain):
@@ -211,8 +211,8 @@ def print_agreement(corner, netlist, transistor_words):
         print(f"w{k}_lsb = {weight:.4f}")
 
     gain = sampler_gain(corner)
-    print(f"sampler gain: sampler deck (benches/sampler.sp) with a {SAMPLER_STEP} step limit, "
-          f"{view(netlist, 'sampler')}, linear term of the cubic fit")
+    print(f"sampler gain: sampler deck (benches/sampler.sp) with a {SAMPLER_STEP} step limit and "
+          f"{SAMPLER_SAMPLES} held samples, {view(netlist, 'sampler')}, linear term of the cubic fit")
     print(f"sampler_gain = {gain:.5f}")
 
     table = read_weights(NOMINAL_WEIGHTS)
