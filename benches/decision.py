@@ -70,10 +70,13 @@ def main():
     header = corner.folder / f"{CORNER}_header.spice"
     header.write_text(corner_header(corner.header.read_text(), locked_corner(LIMITS.read_text(), CORNER)))
 
+    # finer step limits, no offset search
     deck = ROOT / "benches/comparator.sp"
+    replacements = [(f"set {mode}max = {step}", f"set {mode}max = {STEP}")
+                    for mode, step in (("fast", "50p"), ("slow", "100p"))]
+    replacements.append(("set search = 1", "set search = 0"))
     text = corner_deck(deck.read_text(), f"comparator at {CORNER}", [header, corner.kit_cells, corner.netlist],
-                       replacements=[(f"set {mode}max = {step}", f"set {mode}max = {STEP}")
-                                     for mode, step in (("fast", "50p"), ("slow", "100p"))])
+                       replacements=replacements)
     log = run_deck(corner, "comparator_decision", text)
     fast, slow = require(read_figures(log), ["decision_fast_ns", "decision_slow_ns"], "comparator")
     worst = max(fast, slow)

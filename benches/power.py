@@ -21,6 +21,24 @@ def rising_edges(time, signal, threshold):
     return time[index]
 
 
+def mode_windows(edges, fast_mode, conversions=CONVERSIONS):
+    """Start and stop of the last whole conversions in each mode, from the rises of valid.
+
+    The conversion that the mode change cuts through ends at the first slow
+    rise, so a slow window may start there.
+    """
+    edges = np.asarray(edges, dtype=float)
+    fast_mode = np.asarray(fast_mode, dtype=bool)
+    if edges.ndim != 1 or edges.shape != fast_mode.shape or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("rises of valid must be in time order, with one mode each")
+    fast, slow = edges[fast_mode], edges[~fast_mode]
+    if len(fast) and len(slow) and fast[-1] > slow[0]:
+        raise MeasurementError("the converter went back to fast mode after slow mode")
+    if len(fast) < conversions + 1 or len(slow) < conversions + 1:
+        raise MeasurementError(f"{len(fast)} fast and {len(slow)} slow conversions, too few to average")
+    return (fast[-conversions - 1], fast[-1]), (slow[-conversions - 1], slow[-1])
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     names = ["valid"] + [f"d{k}" for k in range(1, 10)] + ["mode"]
@@ -32,22 +50,20 @@ def main():
     # valid rises once a conversion, so successive rises bound whole conversions
     edges = rising_edges(time, record["valid"], threshold)
     fast_mode = np.interp(edges, time, record["mode"]) > threshold
-    fast, slow = edges[fast_mode], edges[~fast_mode]
-    if len(fast) < CONVERSIONS + 1 or len(slow) < CONVERSIONS + 2:
-        raise MeasurementError(f"{len(fast)} fast and {len(slow)} slow conversions, too few to average")
+    fast_window, slow_window = mode_windows(edges, fast_mode)
 
     # ngspice gives a source's current into its positive node, so drawn current is its negative
     voltages = [record[volts] for volts, _ in SUPPLIES]
     currents = [-record[amps] for _, amps in SUPPLIES]
-    fast_power = average_power(time, voltages, currents, fast[-CONVERSIONS - 1], fast[-1])
-    slow_power = average_power(time, voltages, currents, slow[-CONVERSIONS - 1], slow[-1])
+    fast_power = average_power(time, voltages, currents, *fast_window)
+    slow_power = average_power(time, voltages, currents, *slow_window)
 
     bits = np.column_stack([record[f"d{k}"] for k in range(1, 10)])
     words = words_from_waveform(time, record["valid"], bits, threshold)
     if len(words) != len(edges) - (record["valid"][-1] > threshold):
         raise MeasurementError("words and conversions do not line up")
     codes = code8(estimate(words, read_weights(Path("benches/nominal_weights.txt"))))
-    first_slow = len(fast)
+    first_slow = int(np.count_nonzero(fast_mode))
 
     # power means nothing unless the converter was converting in both modes
     settled = {"fast": codes[first_slow - 1], "slow": codes[-1]}

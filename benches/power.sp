@@ -24,16 +24,18 @@ vinputn sourcen 0 pwl(0 0 100n {vcm - level})
 rsourcep sourcep vinp 50
 rsourcen sourcen vinn 50
 
-* Bench clock: 120 MHz, then 24 MHz from 160T. The select and the mode pin
-* change at 159.75T, when both clocks are low, so the clock has no runt.
-vfastclock fastsource 0 pulse(0 {vdd} 0 {edge} {edge} {T/2 - edge} {T})
-vslowclock slowsource 0 pulse(0 {vdd} 0 {edge} {edge} {2.5*T - edge} {5*T})
-vselect selectsource 0 pwl(0 0 {159.75*T} 0 {159.75*T + edge} {vdd})
+* Bench clock: 120 MHz, then 24 MHz from 130T. The select and the mode pin
+* change at 129.75T, when both clocks are low, so the clock has no runt.
+* Each clock runs only around its own mode, because the idle clock's edges
+* at the mux would cost time steps and change nothing.
+vfastclock fastsource 0 pulse(0 {vdd} 0 {edge} {edge} {T/2 - edge} {T} 130)
+vslowclock slowsource 0 pulse(0 {vdd} {125*T} {edge} {edge} {2.5*T - edge} {5*T})
+vselect selectsource 0 pwl(0 0 {129.75*T} 0 {129.75*T + edge} {vdd})
 xclockmux fastsource slowsource selectsource 0 0 vddbench vddbench clocksource sky130_fd_sc_hd__mux2_1
 xclockbuffer clocksource 0 0 vddbench vddbench clk sky130_fd_sc_hd__clkbuf_4
-vreset resetsource 0 pwl(0 0 {36.5*T} 0 {36.5*T + edge} {vdd})
+vreset resetsource 0 pwl(0 0 {18.5*T} 0 {18.5*T + edge} {vdd})
 xresetbuffer resetsource 0 0 vddbench vddbench rst_n sky130_fd_sc_hd__buf_1
-vmode modesource 0 pwl(0 0 100n {vdd} {159.75*T} {vdd} {159.75*T + edge} 0)
+vmode modesource 0 pwl(0 0 100n {vdd} {129.75*T} {vdd} {129.75*T + edge} 0)
 xmodebuffer modesource 0 0 vddbench vddbench mode sky130_fd_sc_hd__buf_1
 
 * converter
@@ -51,8 +53,10 @@ xcontroller clk rst_n dp sample rstl cmpen b1 b2 b3 b4 b5 b6 b7 b8 b9
 set num_threads=1
 save v(valid) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(mode)
 + v(vdd) i(vsupply) v(vrefp) i(vrefpsource) v(vrefn) i(vrefnsource) v(vcm) i(vcmsource)
-* ten fast conversions, then ten slow ones
-tran 20p 6300n 0 250p uic
+* Nine fast conversions, the one that the mode change cuts, then nine slow
+* ones. Between edges the 1 ns step limit gives the same powers and codes
+* as 250 ps.
+tran 20p 5450n 0 1n uic
 wrdata power.txt v(valid) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(mode)
 + v(vdd) i(vsupply) v(vrefp) i(vrefpsource) v(vrefn) i(vrefnsource) v(vcm) i(vcmsource)
 .endc
