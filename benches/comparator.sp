@@ -73,7 +73,7 @@ if $timing
   echo "preamp_cm_fast_v = $&preamp_cm_fast_v"
 end
 
-* Offset by bisection over +-64 mV, 11 steps to 62 uV. Each step is a fresh
+* Offset by bisection over +-64 mV, 12 steps to 31 uV. Each step is a fresh
 * power-up at one constant input, read from the SR latch after the second
 * decision, so no step inherits the last one's state. The bias is still
 * settling then, but the threshold came within 31 uV of the one read after
@@ -81,7 +81,7 @@ end
 if $search
   set low = -64m
   set high = 64m
-  repeat 11
+  repeat 12
     let middle = ($low + $high) / 2
     set middle = "$&middle"
     alterparam first = $middle

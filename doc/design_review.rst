@@ -28,7 +28,7 @@ specification row that cover it in every sign-off run.
        the same at the start and the end of a conversion and drops out.
      - ``dc_codes`` at levels 8 and 248, rows ``dc_codes_typical`` and
        ``dc_codes`` at every corner; ``radix`` measures the weights with the
-       preamplifier held; ``agreement`` (row ``model_agreement``).
+       preamplifier held; ``dc_codes`` (row ``model_agreement``).
    * - "Nominal weights" was undefined. With schematic weights taken from the
        bare MIM model, the extracted ladder's lower weights fall 4.5% against
        1% for w1, so level 120 reads +4 LSB and level 248 reads +5 LSB.
@@ -319,9 +319,10 @@ run covers them so far.
      - medium
      - The model's held sample carries the sampler's linear gain, taken at
        each corner from the sampler deck (``benches.distortion.input_gain``),
-       in the model bench and in the agreement bench. The agreement bench
-       also prints the largest difference of the two input estimates.
-     - ``agreement`` (row ``model_agreement``) at every corner, with
+       in the model bench and in the agreement, which ``dc_codes`` now
+       computes from its own transistor run. It also prints the largest
+       difference of the two input estimates.
+     - ``dc_codes`` (row ``model_agreement``) at every corner, with
        ``agreement_x_lsb`` printed beside it.
    * - The spectrum code weighted the Nyquist bin twice relative to the other
        bins of a one-sided spectrum. 100 sin(2 pi 2007 n / 4096) + cos(pi n)

@@ -394,3 +394,125 @@ at -0.59 mV on its ninth decision), where sub-millivolt effects that the
 model does not carry decide the code. The same run with a 12 ns clock in
 place of 8.33 ns gave the same codes, so DAC settling is not among them.
 The row's limit of 1 LSB is met, and 0 at every corner was not reached.
+## CI time
+
+**CI over its budget.** A clean-clone CI of the design with every block drawn
+took 273 CPU minutes and 49 minutes on 8 cores. A CI machine may have only
+2 cores and a CI run ends at 120 minutes. The sampler deck ran 16 times a
+run, the whole converter 8 times, the comparator deck 38 times, and the
+power bench's slow half was the longest single run. Each bench below was cut
+with the same checks, and each cut was compared at one corner with the run
+before it, against these tolerances: SFDR within 0.5 dB, gain within 1e-4,
+decision time within 2%, offset within 0.1 mV, power within 1%, weights
+within 0.002 LSB, codes equal. CPU times are the user time of `signoff sim`
+from `/usr/bin/time -v` on a shared machine, good to about 10%.
+
+**Converter simulated twice.** The agreement bench converted the same 16
+levels as `dc_codes`, a second 2308 ns transient of the whole converter at
+every corner. `dc_codes` is now a command bench that runs the converter once,
+then the radix deck and the sampler deck, and compares the model's codes
+with the transistors' from the same record. At tt its record was identical
+byte for byte to the old deck bench's, so every figure is equal.
+
+| Figure at tt | `dc_codes` deck and `agreement` | `dc_codes` command |
+|---|---|---|
+| Codes of the 16 levels | 8 247 24 232 41 216 56 200 73 184 88 168 104 152 120 136 | same |
+| Rail codes | 255, 0 | same |
+| `code_error_lsb`, `startup_conversions` | 1, 2 | same |
+| `agreement_lsb`, `agreement_x_lsb` | 1, 0.7821 | same |
+| `sampler_gain`, `w1_lsb` | 0.99830, 132.6152 | same |
+| Ladder nodes, bootstrap stress, `hold_delay_ns` | -0.0033 to 1.9002 V, 1.8234 V, 0.6466 ns | same |
+| CPU time | 3.28 + 3.92 = 7.20 min | 4.74 min |
+
+The converter alone, as `make convert` runs it, takes 3.2 minutes.
+
+**Sampler deck.** The deck simulated the latch behind the held
+preamplifier, which moved no held sample by more than 6 nV, so it is left
+out. The static b1, mode and hold inputs share one buffer, which moved the
+held samples by at most 0.12 uV, and the deck uses KLU, which gives the same
+held samples to 1e-11 V and was 9 to 14% faster here. The model and
+`dc_codes` need only the sampler's gain and cubic, so they simulate two
+settling conversions and 50 held samples at a 1 ns step limit and fit DC and
+three harmonics at the input frequency. On the full coherent record that fit
+gives the old cubic and spectrum to six digits.
+
+| Run | Figure | Before | After | CPU before, after (s) |
+|---|---|---|---|---|
+| `sampler`, tt | SFDR, gain | 96.55 dB, 0.99823 | 96.55 dB, 0.99823 | 156, 140 |
+| `sampler`, ss_hot | SFDR, gain | 89.58 dB, 0.99833 | 89.57 dB, 0.99833 | 112, 86 |
+| `signoff/sampler.toml`, tt | SFDR | 95.88 dB | 95.86 dB | 93, 74 |
+| `model`, tt | sampler gain, HD3 | 0.99830, -92.39 dBc | 0.99830, -92.40 dBc | 98, 66 |
+| `model`, tt | SNDR, SFDR, INL, least DNL, fitted weights | 50.765 dB, 72.609 dB, 0.526, -0.750 LSB | identical | |
+
+A2 and HD2 sit near 1 uV (-118 dBc), below the deck's numerical accuracy,
+and move with any change (3.09e-6 to 2.48e-6 per volt at tt). A record of 40
+or 34 samples halved a3 or changed its sign at ss_hot, so 50 were kept.
+
+**Sampler SFDR is the integrator's.** While the sampler deck was cut, every
+change of step limit, method or tolerance moved its SFDR by several dB. At tt
+the trapezoidal rule reads 96.6 dB at a 250 ps limit, 86.7 dB at 125 ps and
+92.4 dB at 1 ns. With `reltol=1e-4 chgtol=1e-17` it reads 108.5 dB at both
+250 ps and 1 ns, and 107.0 dB at ss_hot at 1 ns, so above about 85 dB the
+deck's SFDR is set by ngspice's local truncation error and not by the
+sampler. The converged sampler gain is 1.6e-4 to 2.3e-4 higher than the
+present one. A converged deck costs about 1.5 times the present one, so the
+rows keep the 250 ps deck, whose figure is pessimistic by about 12 to 17 dB
+against a row limit of 60 dB. Gear integration at 1 ns read 108.2 dB but
+250 ps read 84.6 dB with odd spurs to the 11th harmonic, and
+`.option bypass=1` moved held samples by up to 35 uV, so neither was taken.
+
+**Comparator deck.** The fast-mode run was 200 ns and the slow-mode run
+1000 ns, although the bias settles within about eight fast decisions at
+fs_cold and two slow ones. The deck now reads +1 mV in period 9 and -1 mV in
+period 11 in fast mode (100 ns), and in periods 4 and 6 in slow mode
+(292 ns). The offset search takes twelve 33 ns power-ups read after the
+second decision, in place of twelve 50 ns power-ups read after the fourth,
+so it still ends on a 31 uV interval. `benches/decision.py` turns the
+offset search off.
+
+| Figure at tt | Before | After |
+|---|---|---|
+| `decision_fast_ns`, `decision_slow_ns` | 0.463466, 0.485481 | 0.463466, 0.485481 |
+| `decision_fast_ns`, `decision_slow_ns` at ss_cold | 0.627044, 0.841076 | 0.627045, 0.841076 |
+| `benches/decision.py` at ss_cold, 10 ps (ns) | 0.660792, 0.856494 | 0.660792, 0.856494 |
+| `offset_mv`, no mismatch | 0.0781 | 0.0781 |
+| `offset_mv`, mismatch samples 1 to 4 | 0.3281, -0.6719, 3.1406, -0.5781 | 0.3281, -0.6719, 3.1406, -0.6094 |
+| `preamp_cm_fast_v`, `preamp_cm_slow_v` | 1.47759, 1.71788 | 1.47759, 1.71788 |
+| ngspice CPU time a run | 26 to 29 s | 13 to 16 s |
+| `benches/decision.py` CPU time at ss_cold | 96 s | 43 s |
+
+A first cut with eleven power-ups ended on a 62 uV interval and moved every
+offset by half of it, 0.016 mV. That is inside the tolerance, but the model
+reads the offset at each corner, and at tt its SFDR moved from 72.61 to
+71.90 dB, its INL from 0.526 to 0.509 LSB and its least DNL from -0.750 to
+-0.766 LSB, with the fitted weights within 0.001 LSB. The model's figures
+at this level move by tenths of a dB with sub-microvolt changes of its
+inputs, so the twelfth power-up was put back, and the offset without
+mismatch is again the same to the digit. At the crossed corners sf_cold,
+fs_cold, ff_highrc_hot and ss_lowrc_cold the common-mode figures were the
+same and the decision times moved by at most 0.011 ps. The 16-sample sigma
+and the other crossed corners were not compared before the CI run. Three
+shortcuts were rejected: a 100 ps step limit in the offset search moved
+sample 4 by 1.0 mV, reading after the first decision moved sample 8 by
+1.3 mV, and a fast-mode change at 8T moved fs_cold's common mode by 1.5 mV.
+The 50 ps step limit itself puts about 0.1 mV of uncertainty on the offset
+(samples moved by 60 to 94 uV at 25 ps).
+
+**Power bench.** The slow half ran with the idle fast clock still toggling
+at the clock mux, which doubled the time steps in slow mode. Each bench
+clock now runs only around its own mode, reset is released at 18.5T, the
+mode changes at 129.75T, the step limit is 1 ns (2 ns gained nothing), and
+the slow window starts at the first slow `valid`. Both modes still average 8
+whole conversions.
+
+| Figure at tt | Before | After |
+|---|---|---|
+| `power_fast_mw` | 0.41557 | 0.41559 |
+| `power_slow_mw` | 0.11374 | 0.11375 |
+| Codes after the change, errors fast and slow | 88, 88, 0, 0 | 88, 88, 0, 0 |
+| ngspice CPU time | 312 s | 155 s |
+| Record | 6300 ns | 5450 ns |
+
+With the earlier start, the first conversion after reset reads 87 instead of
+88. It is the conversion taken with an empty boost capacitor, which no
+figure reads.
