@@ -354,9 +354,12 @@ make test       # unit tests of the measurement code, then signoff run on every 
 ```
 
 The Python packages are those of `requirements.txt`, installed with pip
-only when one is missing. `make test` writes each configuration's log to
-`build/logs/` and prints it whole when that run ends. `.ci/run` checks the
-system tools and runs `make test`.
+only when one is missing. `make convert` runs the converter alone through
+`sweeps/convert.toml`, without the model's agreement that CI adds to the
+same bench. `make test` writes each configuration's log to `build/logs/`
+and prints it whole when that run ends. `.ci/run` checks the system tools,
+runs `make test` and ends with the wall and CPU time of each configuration
+and of the whole run.
 
 | Target | What it does |
 |---|---|
@@ -364,7 +367,7 @@ system tools and runs `make test`.
 | `make weights` | rewrites `benches/nominal_weights.txt` from the radix bench at tt on the extracted ladder |
 | `make picture` | redraws the layout pictures `doc/*_layout.png` from the GDS files |
 | `make plots` | redraws the datasheet's plots from a signoff run of `signoff/adc.toml` (`RUN=build/signoff/adc`) |
-| `make mismatch` | `dc_codes` at tt over 8 mismatch samples of the whole converter (`sweeps/mismatch.toml`), outside CI |
+| `make mismatch` | the converter alone at tt, then over 8 mismatch samples of every block (`sweeps/mismatch.toml`), outside CI |
 | `make crossed` | the sampler bench and the short benches at the crossed corners (`sweeps/crossed_long.toml`), outside CI |
 
 ## Design
@@ -382,7 +385,7 @@ system tools and runs `make test`.
 | Part | Files | Content |
 |---|---|---|
 | error model | `model/` | conversion arithmetic, spectrum, behavioural converter with its errors, least-squares calibration, code-density INL and DNL |
-| model benches | `benches/model.py`, `benches/agreement.py` | block simulations at a corner, then the model's figures or its codes against the transistors' |
+| model and converter benches | `benches/model.py`, `benches/dc_codes.py` | block simulations at a corner, then the model's figures; the whole converter's codes, then the model's codes against them |
 | controller testbench | `tb/` | self-checking Icarus testbench and reset test |
 | controller flow | `flow/` | the stock OpenROAD flow on sky130hd at 8.33 ns, then OpenSTA at each Liberty corner |
 | datasheet | `doc/datasheet.md`, `doc/plots.py` | every figure with its source, and the plots |
