@@ -37,16 +37,11 @@ The datasheet is `doc/datasheet.md`.
 ## Results
 
 The figures below come from one run of `.ci/run` in a clean clone of commit
-3109ed7 with an empty HOME, on 8 cores on 2026-12-20. It took 38.3 minutes
-of wall time, over the 30 minutes that CI aims at: `signoff run` of
-`signoff/adc.toml` on 7 cores (spec 31.7 minutes, faults 6.2 minutes), with
-the five other configurations beside it on one or two cores each, all done
-within 14 minutes. Signoff starts the converter's two command benches, model
-and agreement, only after its deck benches, and the section 3 fault then
-reruns the model at four corners on one core. Every transistor bench holds the four analog
-blocks extracted from their layouts (capacitance only), with only the wiring
-between the blocks estimated, so every transistor figure below is
-"extracted". Signoff's own table still says "met on the schematic" for the
+cbd69cb with an empty HOME, on 8 cores on 2026-12-20. It took 12.9 minutes
+of wall time and 69.2 CPU minutes (see CI time under Sign-off). Every
+transistor bench holds the four analog blocks extracted from their layouts
+(capacitance only), with only the wiring between the blocks estimated, so
+every transistor figure below is "extracted". Signoff's own table still says "met on the schematic" for the
 rows of `signoff/adc.toml`, because a configuration of kind models does not
 check its netlists; its `cells.spice` files hold the four extracted blocks.
 "Model" means that the figure comes from the error model with its parameters
@@ -56,11 +51,11 @@ at.
 
 | Row | Limit | Worst | Where | Other corners | Source |
 |---|---|---|---|---|---|
-| SNDR after calibration, 4.9 MHz at 10 MS/s | at least 45 dB | 50.42 dB | ss_hot | 50.54 to 51.14 dB | model |
+| SNDR after calibration, 4.9 MHz at 10 MS/s | at least 45 dB | 50.42 dB | ss_hot | 50.55 to 51.14 dB | model |
 | INL after calibration | at most 1.0 LSB | 0.679 LSB | ff_hot | 0.526 to 0.674 LSB | model |
 | DNL after calibration, least | above -1 LSB | -0.828 LSB | ss_hot | -0.750 to -0.703 LSB | model |
-| Model against transistors on the 16 DC codes | at most 1 LSB | 1 LSB | tt, ss_cold, ss_hot, ff_hot | | model and extracted |
-| SFDR after calibration (stretch) | at least 55 dB | 71.97 dB | ss_cold | 72.56 to 73.49 dB | model |
+| Model against transistors on the 16 DC codes of the `dc_codes` run | at most 1 LSB | 1 LSB | tt, ss_cold, ss_hot, ff_hot | | model and extracted |
+| SFDR after calibration (stretch) | at least 55 dB | 72.18 dB | ss_cold | 72.56 to 73.49 dB | model |
 | DC code error, 16 levels and two rail inputs at 10 MS/s, nominal weights | at most 3 LSB | 2 LSB | ss_cold, ss_hot, ff_hot | 1 LSB | extracted |
 | Conversions to the first good code after the supply ramp | at most 2 | 2 | tt, ss_cold, ss_hot | 1 | extracted |
 | Power at 10 MS/s, typical | at most 1.8 mW | 0.416 mW | tt | | extracted |
@@ -145,24 +140,30 @@ quarter-LSB word, 47.4 dB on the 8-bit code). The spectrum and
 code-density code agree with the adctoolbox package within 0.001 dB and to
 1e-12 LSB on the records of `tests/test_crosscheck.py`.
 
-The agreement bench converts the 16 DC levels of `dc_codes` on transistors
-and through the model with the weights that the radix deck measures and the
-sampler gain that the sampler deck gives at the same corner, noise-free and
-with no offset or distortion, both read with the nominal table. It also
-prints the largest difference of the two input estimates x:
+After converting the levels, the `dc_codes` bench runs the radix deck and
+the sampler deck at the same corner and converts the same 16 levels through
+the model, with the weights that the radix deck measures and the sampler
+gain that the sampler deck gives, noise-free and with no offset or
+distortion. Both sets of decisions are read with the nominal table, so the
+agreement comes from the same transistor run as the DC codes. For each level
+whose codes differ, the bench also finds the first of the nine decisions
+where the model and the transistors part, and prints the model's residue
+there (held sample less DAC value and threshold, in mV at the comparator):
 
 | | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Largest code difference (LSB) | 1 | 1 | 1 | 1 |
 | Largest difference of x (LSB) | 0.78 | 0.78 | 0.83 | 0.78 |
 | Levels that differ (transistors, model) | 248 (247, 248), 40 (41, 40), 72 (73, 72) | 24 (25, 24), 136 (135, 136) | 248 (246, 247), 24 (25, 24), 136 (135, 136) | 72 (73, 72) |
+| Decision where they part, model residue there (mV) | d7 1.206, d9 -0.603, d9 -0.177 | d9 -0.128, d9 0.056 | d8 0.168, d9 -0.308, d9 0.076 | d9 -0.633 |
+| Largest residue, `agreement_residue_mv` (mV) | 1.206 | 0.128 | 0.308 | 0.633 |
 
-At tt, the levels that differ are those whose last residue in the model
-lies within 0.2 to 1.2 mV of a decision threshold, so sub-millivolt effects
-that the model does not carry decide the code; the other corners were not
-analysed level by level. `doc/failures.md` gives the runs behind this. An earlier drawing of the preamplifier coupled its switch nets
-unequally to the two pair gates and lifted the transistors' codes by about
-0.4 LSB; the layout now balances them.
+Every level that differs parts from the model within 1.3 mV of a decision
+threshold, and all but one on the last two decisions, so sub-millivolt
+effects that the model does not carry decide the code. `doc/failures.md`
+gives the runs behind this. An earlier drawing of the preamplifier coupled
+its switch nets unequally to the two pair gates and lifted the transistors'
+codes by about 0.4 LSB; the layout now balances them.
 
 ### Controller
 
@@ -332,6 +333,14 @@ register output at the kit's slow Liberty corner (1.60 V, against the plan's
 settle in fast mode. The DC rows hold with that delay at every corner, and
 the agreement runs gave the same codes with a 12 ns clock.
 
+The sampler SFDR rows read the simulator's own error above about 85 dB.
+At tt the sampler deck reads 96.6 dB at its 250 ps step limit, 86.7 dB at
+125 ps and 92.4 dB at 1 ns, and 108.5 dB once ngspice's tolerances are
+tightened (`reltol=1e-4 chgtol=1e-17`), 107.0 dB at ss_hot. The rows keep
+the 250 ps deck, whose figure is the pessimistic one and costs two thirds
+of a converged deck, and the row's limit is 60 dB. For the same reason the
+model's HD2 (near -118 dBc) is at the deck's numerical floor.
+
 Only the wiring between the blocks, in `cells/comparator.spice` and
 `cells/adc_core.spice`, is still an estimate. In the configurations of kind
 models, the kit's standard cells are simulated from their SPICE netlists
@@ -439,3 +448,60 @@ yet.
 At the CI run above, `signoff/pending` had no entries, and it has none now.
 The comparator's decision-time budget of the drawn latch, which no row
 bounds, is missed in slow mode (see Budgets of the drawn blocks).
+
+### CI time
+
+`.ci/run` ends with the wall and CPU time of each configuration and of the
+whole run. The CPU time is that of every process that make waited for
+(bash's `times`), signoff's simulations included, and the machine's
+`/proc/stat` over the same run agreed with it within 1%. The run above:
+
+| Configuration | Cores | Wall time (min) | CPU time (min) |
+|---|---|---|---|
+| `signoff/adc.toml` | 7 | 12.7 | 52.7 |
+| `signoff/crossed.toml` | 2 | 4.7 | 6.3 |
+| `signoff/sampler.toml` | 2 | 4.8 | 6.6 |
+| `signoff/ladder.toml` | 1 | 2.3 | 1.5 |
+| `signoff/latch.toml` | 1 | 2.1 | 1.4 |
+| `signoff/preamp.toml` | 1 | 0.5 | 0.4 |
+| Whole run, with the unit tests and the builds | 8 | 12.9 | 69.2 |
+
+The budget is at most 180 CPU minutes and 30 minutes on 8 cores. A machine
+with 2 cores needs at least 35 minutes for the same run. In
+`signoff/adc.toml` the rows took 633 s and the three faults 126 s.
+
+Before the cuts that `doc/failures.md` describes under CI time, a clean
+clone of commit 212343d, timed in the same way on this machine, took
+18.2 minutes and 101.6 CPU minutes. Finding 19 of the review counts
+273 CPU minutes and 49 minutes for that commit, from a run made
+elsewhere, so we compare only runs timed here. The lock check failed in the
+212343d run, because its copy of the locked file predates the row that now
+reads `dc_codes.agreement_lsb`, and every bench still ran. Between the two
+runs every
+figure of the six configurations is equal to the printed digit, the 16 DC
+codes and the agreement lines at every corner included, except these:
+
+| Figure | 212343d | cbd69cb |
+|---|---|---|
+| Comparator offset, sigma of 16 samples | 2.893 mV | 2.896 mV |
+| Model at ss_cold: offset, SNDR, SFDR | 0.047 mV, 50.538 dB, 71.97 dB | 0.078 mV, 50.549 dB, 72.18 dB |
+| Sampler SFDR at ss_hot | 89.58 dB | 89.57 dB |
+| Sampler alone, SFDR at tt and ff_hot | 95.88, 102.32 dB | 95.86, 102.35 dB |
+| Decision time, fast mode, ss_cold and crossed fs_cold | 0.627044, 0.500062 ns | 0.627045, 0.500073 ns |
+
+At ss_cold the offset search now reads one 31 uV interval higher, and the
+model's calibrated figures follow it, with its fitted weights within
+0.001 LSB. The largest costs left are the converter's transient at four
+corners, the sampler deck's 100-sample record at eight, and the comparator
+deck's 38 runs. Summed from the run folders' file times (wall time under
+load):
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| `dc_codes` (converter, radix deck, sampler gain) | 4 | 24.2 |
+| `sampler`, in `signoff/adc.toml` and `signoff/sampler.toml` | 8 | 21.4 |
+| `comparator`, in `signoff/adc.toml` (16 samples), `signoff/latch.toml` and `signoff/crossed.toml` | 38 | 14.4 |
+| `radix`, in `signoff/adc.toml` (8 samples), `signoff/ladder.toml` and `signoff/crossed.toml` | 26 | 9.2 |
+| `power` | 1 | 5.5 |
+| `model` | 4 | 4.0 |
+| `flow` | 1 | 3.2 |

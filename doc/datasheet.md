@@ -9,7 +9,7 @@ with redundancy. Its real weights are found by a foreground least-squares
 calibration, and the corrected word carries a quarter LSB.
 
 Every figure below comes from one run of `.ci/run` in a clean clone of
-commit 3109ed7 with an empty HOME, on 8 cores on 2026-12-20. Each is
+commit cbd69cb with an empty HOME, on 8 cores on 2026-12-20. Each is
 labelled by where it comes from:
 
 | Label | Meaning |
@@ -81,11 +81,12 @@ model, and the fitted offset is reported but not applied.
 |---|---|---|---|---|---|---|
 | SNDR after calibration, 4.90 MHz at 10 MS/s, -0.5 dBFS, corrected word | 50.42 | 50.77 | 51.14 | dB | at least 45 | model |
 | SNDR of the calibrated 8-bit code, same record | 47.01 | 47.42 | 47.51 | dB | | model |
-| SFDR after calibration, corrected word | 71.97 | 72.61 | 73.49 | dB | at least 55 (stretch) | model |
+| SFDR after calibration, corrected word | 72.18 | 72.61 | 73.49 | dB | at least 55 (stretch) | model |
 | INL after calibration, largest, end-point line | 0.526 | 0.526 | 0.679 | LSB | at most 1.0 | model |
 | DNL after calibration, least | -0.828 | -0.750 | -0.703 | LSB | above -1 | model |
 | Model against transistors, 16 DC codes, largest difference | 1 | 1 | 1 | LSB | at most 1 | model and extracted |
 | Model against transistors, 16 DC levels, largest difference of x | 0.78 | 0.78 | 0.83 | LSB | | model and extracted |
+| Model residue where a differing level's decisions part, largest | 0.13 | 1.21 | 1.21 | mV | | model and extracted |
 | DC code error, 16 levels and two rail inputs, nominal weights | 1 | 1 | 2 | LSB | at most 3 | extracted |
 | Conversions after the supply ramp to a good code | 1 | 2 | 2 | | at most 2 | extracted |
 | Power, 10 MS/s | | 0.416 | | mW | at most 1.8 | extracted |
@@ -102,7 +103,12 @@ model, and the fitted offset is reported but not applied.
 
 The power excludes the controller and the bench's bridges. The comparator
 offset comes from mismatch samples at tt; a corner run has none, so the
-model bench's offset at each corner is the systematic part alone (0.05 to 0.14 mV).
+model bench's offset at each corner is the systematic part alone (0.08 to
+0.14 mV). The sampler SFDR is the simulator's above about 85 dB: with
+ngspice's tolerances tightened the same deck reads 108.5 dB at tt and
+107.0 dB at ss_hot, so the figures in the table are pessimistic. The model
+residue is the model's comparator input at the first decision where its
+decisions and the transistors' part, on the levels whose codes differ.
 
 ## Model parameters per corner
 
@@ -111,7 +117,9 @@ calibration and the figures above, all on the extracted blocks. Weights
 come from the radix deck, noise from .noise (estimates, since ngspice has
 no periodic noise), kT/C from the sampled capacitance in the extracted
 netlist, and the sampler's gain and distortion from a cubic fit of the
-sampler deck's held samples.
+sampler deck's held samples (two settling conversions and 50 samples at a
+1 ns step limit, fitted at the input frequency). The HD2 figures are at
+that deck's numerical floor.
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot | Unit |
 |---|---|---|---|---|---|
@@ -122,8 +130,8 @@ sampler deck's held samples.
 | Latch noise at its input, referred | 1.10, 0.234 | 1.55, 0.269 | 1.27, 0.269 | 0.99, 0.264 | mV rms |
 | Sampled capacitance, p and n | 519, 523 | 588, 592 | 588, 592 | 455, 459 | fF |
 | Sampler gain | 0.9983 | 0.9985 | 0.9984 | 0.9980 | |
-| Sampler HD2, HD3 | -118, -92 | -109, -99 | -114, -90 | -126, -94 | dBc |
-| Comparator offset, systematic | 0.078 | 0.047 | 0.078 | 0.141 | mV |
+| Sampler HD2, HD3 | -118, -92 | -110, -99 | -111, -90 | -125, -95 | dBc |
+| Comparator offset, systematic | 0.078 | 0.078 | 0.078 | 0.141 | mV |
 
 ## Controller
 

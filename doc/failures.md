@@ -488,10 +488,12 @@ reads the offset at each corner, and at tt its SFDR moved from 72.61 to
 -0.766 LSB, with the fitted weights within 0.001 LSB. The model's figures
 at this level move by tenths of a dB with sub-microvolt changes of its
 inputs, so the twelfth power-up was put back, and the offset without
-mismatch is again the same to the digit. At the crossed corners sf_cold,
-fs_cold, ff_highrc_hot and ss_lowrc_cold the common-mode figures were the
-same and the decision times moved by at most 0.011 ps. The 16-sample sigma
-and the other crossed corners were not compared before the CI run. Three
+mismatch is again the same to the digit at tt. In the CI run of cbd69cb
+the offset at ss_cold read 0.078 mV against 0.047 mV, one 31 uV interval
+higher, the model's SFDR there moved from 71.97 to 72.18 dB and its SNDR
+from 50.538 to 50.549 dB, and the sigma of the 16 samples from 2.893 to
+2.896 mV. At the ten crossed corners every figure was equal to the printed
+digit except the fast-mode decision time at fs_cold, 0.011 ps longer. Three
 shortcuts were rejected: a 100 ps step limit in the offset search moved
 sample 4 by 1.0 mV, reading after the first decision moved sample 8 by
 1.3 mV, and a fast-mode change at 8T moved fs_cold's common mode by 1.5 mV.
