@@ -229,11 +229,12 @@ worst), and not on this design.
 
 ### Mismatch of the whole converter
 
-`make mismatch` runs `dc_codes` at tt over 8 fixed-seed mismatch samples of
-every block, with all four blocks extracted. Run outside CI on 2026-12-20 on
-the tree of commit 3109ed7 (20 minutes on 5 cores, beside other runs), it
+`make mismatch` runs the converter alone (`dc_codes` without the model) at
+tt, then over 8 fixed-seed mismatch samples of every block, with all four
+blocks extracted. Run outside CI on 2026-12-20 in the clean clone of commit
+cbd69cb after its CI run (5.7 minutes and 28 CPU minutes on 8 cores), it
 ended SIGNOFF PASS with a worst code error of 2 LSB (sample 8) and 1 LSB in
-the other seven. Both rail conversions read 255 and 0 in every sample, and
+the other seven, as on commit 3109ed7. Both rail conversions read 255 and 0 in every sample, and
 the highest ladder node reached 1.89 to 1.93 V. Eight samples say little
 about the tails. A part at 3 sigma of comparator offset is about 1.7 LSB off,
 which on top of the 2 LSB of gain error at the ss and ff corners would
