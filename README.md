@@ -468,7 +468,10 @@ whole run. The CPU time is that of every process that make waited for
 | Whole run, with the unit tests and the builds | 8 | 12.9 | 69.2 |
 
 The budget is at most 180 CPU minutes and 30 minutes on 8 cores. A machine
-with 2 cores needs at least 35 minutes for the same run. In
+with 2 cores needs at least 35 minutes for the same run. A second run, in a
+clean clone of 47340ae, which changes only this file, gave every figure
+again and took 11.2 minutes and 60.5 CPU minutes, so the times move by
+about 15% from run to run. In
 `signoff/adc.toml` the rows took 633 s and the three faults 126 s.
 
 Before the cuts that `doc/failures.md` describes under CI time, a clean
