@@ -22,13 +22,13 @@ vinputn sourcen 0 sin({vcm} -0.4 4.9meg)
 rsourcep sourcep vinp 50
 rsourcen sourcen vinn 50
 
-* samplers with their real load, the ladder in the sample state and the preamp held
-* The latch is left off. Behind the held preamp it moved no held sample by more
-* than 6 nV at tt or ss_hot, and it cost 5% of the run.
+* samplers with their real load, the ladder in the sample state and the preamp
+* held, itself loaded by the latch
 xsamplep vinp topp sample vdd 0 sampler
 xsamplen vinn topn sample vdd 0 sampler
 xladder topp topn high 0 0 0 0 0 0 0 0 rstl vrefp vrefn vcm vdd 0 ladder
 xpreamp topp topn prep pren ibias high high vcm vdd 0 preamp
+xlatch prep pren 0 latchp latchn vdd 0 latch
 
 * sampling in cycles 11, 0 and 1 of each conversion, reset in cycle 0
 vsample samplesource 0 pulse(0 {vdd} {11*T} {edge} {edge} {3*T - edge} {frame})
@@ -63,5 +63,6 @@ wrdata sampler.txt v(topp) v(topn) v(sample) v(vdd)
 * judged alone.
 .include cells/ladder.spice
 .include cells/preamp.spice
+.include cells/latch.spice
 
 .end

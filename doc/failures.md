@@ -426,15 +426,18 @@ byte for byte to the old deck bench's, so every figure is equal.
 
 The converter alone, as `make convert` runs it, takes 3.2 minutes.
 
-**Sampler deck.** The deck simulated the latch behind the held
-preamplifier, which moved no held sample by more than 6 nV, so it is left
-out. The static b1, mode and hold inputs share one buffer, which moved the
-held samples by at most 0.12 uV, and the deck uses KLU, which gives the same
+**Sampler deck.** The static b1, mode and hold inputs now share one
+buffer, which moved the held samples by at most 0.12 uV, and the deck uses
+KLU, which gives the same
 held samples to 1e-11 V and was 9 to 14% faster here. The model and
 `dc_codes` need only the sampler's gain and cubic, so they simulate two
 settling conversions and 50 held samples at a 1 ns step limit and fit DC and
 three harmonics at the input frequency. On the full coherent record that fit
-gives the old cubic and spectrum to six digits.
+gives the old cubic and spectrum to six digits. A first cut also left out
+the latch behind the held preamplifier, which moved no held sample by more
+than 6 nV and saved 5% of the run, but that left the preamplifier without
+its next stage as load, so the latch went back in (tt: 96.55 dB and
+0.99823, as in the table).
 
 | Run | Figure | Before | After | CPU before, after (s) |
 |---|---|---|---|---|
