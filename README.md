@@ -37,8 +37,8 @@ The datasheet is `doc/datasheet.md`.
 ## Results
 
 The figures below come from one run of `.ci/run` in a clean clone of commit
-cbd69cb with an empty HOME, on 8 cores on 2026-12-20. It took 12.9 minutes
-of wall time and 69.2 CPU minutes (see CI time under Sign-off). Every
+4866b17 with an empty HOME, on 8 cores on 2026-12-20. It took 10.4 minutes
+of wall time and 57.3 CPU minutes (see CI time under Sign-off). Every
 transistor bench holds the four analog blocks extracted from their layouts
 (capacitance only), with only the wiring between the blocks estimated, so
 every transistor figure below is "extracted". Signoff's own table still says "met on the schematic" for the
@@ -340,7 +340,7 @@ At tt the sampler deck reads 96.6 dB at its 250 ps step limit, 86.7 dB at
 tightened (`reltol=1e-4 chgtol=1e-17`), 107.0 dB at ss_hot. The rows keep
 the 250 ps deck, whose figure is the pessimistic one and costs two thirds
 of a converged deck, and the row's limit is 60 dB. For the same reason the
-model's HD2 (near -118 dBc) is at the deck's numerical floor.
+model's HD2 (-110 to -124 dBc) is at the deck's numerical floor.
 
 Only the wiring between the blocks, in `cells/comparator.spice` and
 `cells/adc_core.spice`, is still an estimate. In the configurations of kind
@@ -454,58 +454,62 @@ bounds, is missed in slow mode (see Budgets of the drawn blocks).
 
 `.ci/run` ends with the wall and CPU time of each configuration and of the
 whole run. The CPU time is that of every process that make waited for
-(bash's `times`), signoff's simulations included, and the machine's
-`/proc/stat` over the same run agreed with it within 1%. The run above:
+(bash's `times`), signoff's simulations included. In an earlier run the
+machine's `/proc/stat` agreed with it within 1%. The run above:
 
 | Configuration | Cores | Wall time (min) | CPU time (min) |
 |---|---|---|---|
-| `signoff/adc.toml` | 7 | 12.7 | 52.7 |
-| `signoff/crossed.toml` | 2 | 4.7 | 6.3 |
-| `signoff/sampler.toml` | 2 | 4.8 | 6.6 |
-| `signoff/ladder.toml` | 1 | 2.3 | 1.5 |
-| `signoff/latch.toml` | 1 | 2.1 | 1.4 |
-| `signoff/preamp.toml` | 1 | 0.5 | 0.4 |
-| Whole run, with the unit tests and the builds | 8 | 12.9 | 69.2 |
+| `signoff/adc.toml` | 7 | 10.2 | 44.2 |
+| `signoff/crossed.toml` | 2 | 3.7 | 4.8 |
+| `signoff/sampler.toml` | 2 | 3.9 | 5.3 |
+| `signoff/ladder.toml` | 1 | 1.8 | 1.2 |
+| `signoff/latch.toml` | 1 | 1.6 | 1.1 |
+| `signoff/preamp.toml` | 1 | 0.4 | 0.3 |
+| Whole run, with the unit tests and the builds | 8 | 10.4 | 57.3 |
 
 The budget is at most 180 CPU minutes and 30 minutes on 8 cores. A machine
-with 2 cores needs at least 35 minutes for the same run. A second run, in a
-clean clone of 47340ae, which changes only this file, gave every figure
-again and took 11.2 minutes and 60.5 CPU minutes, so the times move by
-about 15% from run to run. In
-`signoff/adc.toml` the rows took 633 s and the three faults 126 s.
+with 2 cores needs at least 30 minutes for the same run. In
+`signoff/adc.toml` the rows took 514 s and the three faults 99 s. Two
+earlier runs of this change, before the latch went back into the sampler
+deck, took 12.9 minutes and 69.2 CPU minutes (cbd69cb) and 11.2 minutes and
+60.5 CPU minutes (47340ae), so the times move by up to 20% from run to run
+on one machine.
 
 Before the cuts that `doc/failures.md` describes under CI time, a clean
 clone of commit 212343d, timed in the same way on this machine, took
-18.2 minutes and 101.6 CPU minutes. Finding 19 of the review counts
+18.2 minutes and 101.6 CPU minutes. It was run a second time for its
+figures, which the table below compares. Finding 19 of the review counts
 273 CPU minutes and 49 minutes for that commit, from a run made
 elsewhere, so we compare only runs timed here. The lock check failed in the
 212343d run, because its copy of the locked file predates the row that now
 reads `dc_codes.agreement_lsb`, and every bench still ran. Between the two
-runs every
-figure of the six configurations is equal to the printed digit, the 16 DC
-codes and the agreement lines at every corner included, except these:
+runs every figure of the six configurations is equal to the printed digit,
+the 16 DC codes, the agreement lines at every corner and the power bench's
+codes included, except these:
 
-| Figure | 212343d | cbd69cb |
+| Figure | 212343d | 4866b17 |
 |---|---|---|
 | Comparator offset, sigma of 16 samples | 2.893 mV | 2.896 mV |
 | Model at ss_cold: offset, SNDR, SFDR | 0.047 mV, 50.538 dB, 71.97 dB | 0.078 mV, 50.549 dB, 72.18 dB |
-| Sampler SFDR at ss_hot | 89.58 dB | 89.57 dB |
-| Sampler alone, SFDR at tt and ff_hot | 95.88, 102.32 dB | 95.86, 102.35 dB |
+| Model at tt: a2, a3 of the sampler, SNDR, SFDR | 3.09e-6 /V, -1.4355e-4 /V2, 50.765 dB, 72.61 dB | 2.20e-6 /V, -1.4311e-4 /V2, 50.768 dB, 72.64 dB |
+| Sampler alone, SFDR at ff_hot | 102.32 dB | 102.30 dB |
 | Decision time, fast mode, ss_cold and crossed fs_cold | 0.627044, 0.500062 ns | 0.627045, 0.500073 ns |
 
 At ss_cold the offset search now reads one 31 uV interval higher, and the
-model's calibrated figures follow it, with its fitted weights within
-0.001 LSB. The largest costs left are the converter's transient at four
+model's calibrated figures follow it. At tt the cubic of the model's
+50-sample sampler record differs from that of the 100-sample one in the
+fourth digit, at the deck's numerical accuracy, and the model's figures
+follow it. The fitted weights stay within 0.001 LSB at every corner. The largest costs left are the converter's transient at four
 corners, the sampler deck's 100-sample record at eight, and the comparator
 deck's 38 runs. Summed from the run folders' file times (wall time under
 load):
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| `dc_codes` (converter, radix deck, sampler gain) | 4 | 24.2 |
-| `sampler`, in `signoff/adc.toml` and `signoff/sampler.toml` | 8 | 21.4 |
-| `comparator`, in `signoff/adc.toml` (16 samples), `signoff/latch.toml` and `signoff/crossed.toml` | 38 | 14.4 |
-| `radix`, in `signoff/adc.toml` (8 samples), `signoff/ladder.toml` and `signoff/crossed.toml` | 26 | 9.2 |
-| `power` | 1 | 5.5 |
-| `model` | 4 | 4.0 |
-| `flow` | 1 | 3.2 |
+| `dc_codes` (converter, radix deck, sampler gain) | 4 | 19.5 |
+| `sampler`, in `signoff/adc.toml` and `signoff/sampler.toml` | 8 | 16.9 |
+| `comparator`, in `signoff/adc.toml` (16 samples), `signoff/latch.toml` and `signoff/crossed.toml` | 38 | 12.6 |
+| `radix`, in `signoff/adc.toml` (8 samples), `signoff/ladder.toml` and `signoff/crossed.toml` | 26 | 7.9 |
+| `power` | 1 | 4.5 |
+| `model` | 4 | 3.3 |
+| `flow` | 1 | 2.4 |

@@ -9,7 +9,7 @@ with redundancy. Its real weights are found by a foreground least-squares
 calibration, and the corrected word carries a quarter LSB.
 
 Every figure below comes from one run of `.ci/run` in a clean clone of
-commit cbd69cb with an empty HOME, on 8 cores on 2026-12-20. Each is
+commit 4866b17 with an empty HOME, on 8 cores on 2026-12-20. Each is
 labelled by where it comes from:
 
 | Label | Meaning |
@@ -81,7 +81,7 @@ model, and the fitted offset is reported but not applied.
 |---|---|---|---|---|---|---|
 | SNDR after calibration, 4.90 MHz at 10 MS/s, -0.5 dBFS, corrected word | 50.42 | 50.77 | 51.14 | dB | at least 45 | model |
 | SNDR of the calibrated 8-bit code, same record | 47.01 | 47.42 | 47.51 | dB | | model |
-| SFDR after calibration, corrected word | 72.18 | 72.61 | 73.49 | dB | at least 55 (stretch) | model |
+| SFDR after calibration, corrected word | 72.18 | 72.64 | 73.49 | dB | at least 55 (stretch) | model |
 | INL after calibration, largest, end-point line | 0.526 | 0.526 | 0.679 | LSB | at most 1.0 | model |
 | DNL after calibration, least | -0.828 | -0.750 | -0.703 | LSB | above -1 | model |
 | Model against transistors, 16 DC codes, largest difference | 1 | 1 | 1 | LSB | at most 1 | model and extracted |
@@ -130,7 +130,7 @@ that deck's numerical floor.
 | Latch noise at its input, referred | 1.10, 0.234 | 1.55, 0.269 | 1.27, 0.269 | 0.99, 0.264 | mV rms |
 | Sampled capacitance, p and n | 519, 523 | 588, 592 | 588, 592 | 455, 459 | fF |
 | Sampler gain | 0.9983 | 0.9985 | 0.9984 | 0.9980 | |
-| Sampler HD2, HD3 | -118, -92 | -110, -99 | -111, -90 | -125, -95 | dBc |
+| Sampler HD2, HD3 | -119, -92 | -110, -99 | -110, -90 | -124, -95 | dBc |
 | Comparator offset, systematic | 0.078 | 0.078 | 0.078 | 0.141 | mV |
 
 ## Controller

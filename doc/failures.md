@@ -436,8 +436,11 @@ three harmonics at the input frequency. On the full coherent record that fit
 gives the old cubic and spectrum to six digits. A first cut also left out
 the latch behind the held preamplifier, which moved no held sample by more
 than 6 nV and saved 5% of the run, but that left the preamplifier without
-its next stage as load, so the latch went back in (tt: 96.55 dB and
-0.99823, as in the table).
+its next stage as load, so the latch went back in. At tt the sampler bench
+read 96.55 dB and 0.99823 again. In the CI run of 4866b17 the model's cubic
+at tt moved in its fourth digit (a3 -1.4311e-4 against -1.4347e-4 per V2),
+and its SNDR and SFDR at tt read 50.768 and 72.64 dB against 50.765 and
+72.61 dB in the table, with the fitted weights within 0.001 LSB.
 
 | Run | Figure | Before | After | CPU before, after (s) |
 |---|---|---|---|---|
@@ -491,8 +494,8 @@ reads the offset at each corner, and at tt its SFDR moved from 72.61 to
 -0.766 LSB, with the fitted weights within 0.001 LSB. The model's figures
 at this level move by tenths of a dB with sub-microvolt changes of its
 inputs, so the twelfth power-up was put back, and the offset without
-mismatch is again the same to the digit at tt. In the CI run of cbd69cb
-the offset at ss_cold read 0.078 mV against 0.047 mV, one 31 uV interval
+mismatch is again the same to the digit at tt. In the CI runs of cbd69cb
+and 4866b17 the offset at ss_cold read 0.078 mV against 0.047 mV, one 31 uV interval
 higher, the model's SFDR there moved from 71.97 to 72.18 dB and its SNDR
 from 50.538 to 50.549 dB, and the sigma of the 16 samples from 2.893 to
 2.896 mV. At the ten crossed corners every figure was equal to the printed
