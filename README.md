@@ -468,7 +468,7 @@ machine's `/proc/stat` agreed with it within 1%. The run above:
 | Whole run, with the unit tests and the builds | 8 | 10.4 | 57.3 |
 
 The budget is at most 180 CPU minutes and 30 minutes on 8 cores. A machine
-with 2 cores needs at least 30 minutes for the same run. In
+with 2 cores needs at least 29 minutes for the same run. In
 `signoff/adc.toml` the rows took 514 s and the three faults 99 s. Two
 earlier runs of this change, before the latch went back into the sampler
 deck, took 12.9 minutes and 69.2 CPU minutes (cbd69cb) and 11.2 minutes and
