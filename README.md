@@ -472,8 +472,10 @@ with 2 cores needs at least 29 minutes for the same run. In
 `signoff/adc.toml` the rows took 514 s and the three faults 99 s. Two
 earlier runs of this change, before the latch went back into the sampler
 deck, took 12.9 minutes and 69.2 CPU minutes (cbd69cb) and 11.2 minutes and
-60.5 CPU minutes (47340ae), so the times move by up to 20% from run to run
-on one machine.
+60.5 CPU minutes (47340ae). A run of 748328a, which changes only this
+file, ended SIGNOFF PASS in every configuration in 13.3 minutes and
+72.1 CPU minutes, so the times move by about a quarter from run to run on
+one machine.
 
 Before the cuts that `doc/failures.md` describes under CI time, a clean
 clone of commit 212343d, timed in the same way on this machine, took
