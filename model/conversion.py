@@ -8,6 +8,10 @@ import numpy as np
 BITS = 9
 LSB_VOLTS = 1.6 / 256
 
+# weight registers: unsigned, 8 integer and 5 fractional bits
+WEIGHT_FRACTION_BITS = 5
+WEIGHT_REGISTER_BITS = 13
+
 
 class MeasurementError(Exception):
     """A record that cannot give a figure."""
@@ -55,8 +59,26 @@ def code8(x):
 
 
 def code10(x):
-    """Corrected word at a quarter LSB."""
-    return np.clip(np.round(4 * x) + 512, 0, 1023).astype(int)
+    """Corrected word at a quarter LSB, rounded half up as the logic does."""
+    return np.clip(np.floor(4 * np.asarray(x, dtype=float) + 0.5) + 512, 0, 1023).astype(int)
+
+
+def register_values(weights):
+    """Weights in LSB as the registers hold them, rounded half up to 1/32 LSB."""
+    weights = np.asarray(weights, dtype=float)
+    if weights.shape != (BITS,) or not np.isfinite(weights).all():
+        raise MeasurementError(f"{BITS} finite weights are needed")
+    values = np.floor(weights * 2**WEIGHT_FRACTION_BITS + 0.5).astype(int)
+    largest = 2**WEIGHT_REGISTER_BITS - 1
+    if values.min() < 0 or values.max() > largest:
+        raise MeasurementError(f"a weight lies outside the register range 0 to {largest / 2**WEIGHT_FRACTION_BITS} LSB: "
+                               f"{weights.tolist()}")
+    return values
+
+
+def register_weights(weights):
+    """Weights in LSB rounded to the register format."""
+    return register_values(weights) / 2**WEIGHT_FRACTION_BITS
 
 
 def ideal_level_volts(code):

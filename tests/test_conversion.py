@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model.conversion import (MeasurementError, code8, code10, estimate, first_good, high_pulses, overrange_error,
-                              read_weights, words_from_waveform, worst_error)
+                              read_weights, register_values, register_weights, words_from_waveform, worst_error)
 
 CASES = Path(__file__).parent / "cases"
 BINARY = np.array([128, 64, 32, 16, 8, 4, 2, 1, 0.5])
@@ -51,6 +51,24 @@ def test_estimate_rejects_bad_decisions():
 def test_codes_round_and_clip():
     assert code8(np.array([-0.25, 0.25, 127.75, -300.0, 300.0])).tolist() == [127, 128, 255, 0, 255]
     assert code10(np.array([0.3, -0.3, 0.0, 200.0])).tolist() == [513, 511, 512, 1023]
+
+
+def test_word_ties_round_up_like_the_logic():
+    # half to even would give 514 for 0.625 and 6 for -126.375
+    assert code10(np.array([-1.625, 0.375, 0.625, -126.375])).tolist() == [506, 514, 515, 7]
+
+
+def test_register_format():
+    weights = np.array([132.6197, 69.0666, 37.1884, 20.0032, 10.7643, 5.7778, 3.0864, 1.6142, 0.015625])
+    assert register_values(weights).tolist() == [4244, 2210, 1190, 640, 344, 185, 99, 52, 1]
+    assert register_weights(weights)[0] == 4244 / 32
+    assert register_values([255.96] + [1] * 8)[0] == 8191
+
+
+@pytest.mark.parametrize("weights", [[256.0] + [1] * 8, [-0.1] + [1] * 8, [1] * 8, [float("nan")] * 9])
+def test_register_format_refuses_what_it_cannot_hold(weights):
+    with pytest.raises(MeasurementError):
+        register_values(weights)
 
 
 def _waveform(words, period=10e-9, step=0.1e-9):
