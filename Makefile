@@ -60,6 +60,13 @@ RUN ?= build/signoff/adc
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plots.py $(RUN)
 
+# Blind calibration of a record of decisions, nine a line with d1 first:
+# the register values to write and the figures that they give on the record
+.PHONY: calibrate
+calibrate:
+	@test -n "$(RECORD)" || { echo "make calibrate RECORD=file: no record given" >&2; exit 2; }
+	@$(PYTHON) -m model.calibrate "$(RECORD)"
+
 # Python packages, installed only when one is missing
 setup:
 	@$(PYTHON) -c "import importlib.util, sys; sys.exit(any(importlib.util.find_spec(name) is None for name in sys.argv[1:]))" $(PACKAGES) \

@@ -1,5 +1,6 @@
 """Error model at one corner, with its parameters simulated from the blocks at that corner."""
 
+import os
 from pathlib import Path
 
 import numpy as np
@@ -13,8 +14,9 @@ from benches.sampler import INPUT_PEAK_V, SIGNAL_CYCLES, held_samples
 from benches.netlist import subckt_lines
 from benches.top_plate import capacitor_parameter_file, kit_mim, ktc_mv, ladder_capacitors, top_plate_capacitances
 from model.adc import Parameters
-from model.conversion import MeasurementError
-from model.figures import evaluate
+from model.calibrate import record_figures, write_record
+from model.conversion import MeasurementError, register_values
+from model.figures import CALIBRATION_PERIODS, CALIBRATION_PHASE, CALIBRATION_SAMPLES, CALIBRATION_VOLTS, evaluate
 
 SEED = 1
 
@@ -136,17 +138,46 @@ def main():
     parameters = Parameters(weights, offset_mv=offset, preamp_noise_mv=preamp_noise, latch_noise_mv=latch_noise,
                             ktc_mv=ktc, distortion=(fit["a2"], fit["a3"]), gain=gain)
     figures = evaluate(parameters, seed=SEED)
-    print(f"model: calibration and figures with seed {SEED}, parameters above")
+    print(f"model: seed {SEED}, parameters above; blind calibration on a {CALIBRATION_VOLTS} V sine of "
+          f"{CALIBRATION_PERIODS} periods in {CALIBRATION_SAMPLES} conversions, w1 held at the nominal table's "
+          f"(benches/nominal_weights.txt); known-input fit of the same conversions beside it; weights of both "
+          f"rounded to the register format")
     for name in ("sndr_db", "sndr_code_db", "sfdr_db", "inl_lsb", "dnl_min_lsb"):
         print(f"{name} = {figures[name]:.3f}")
-    for k, weight in enumerate(figures["fitted_weights"], start=1):
-        print(f"fitted_w{k}_lsb = {weight:.4f}")
+    for name in ("sndr_known_db", "sndr_code_known_db", "sfdr_known_db", "inl_known_lsb", "dnl_min_known_lsb"):
+        print(f"{name} = {figures[name]:.3f}")
+    print(f"sndr_blind_less_known_db = {figures['sndr_db'] - figures['sndr_known_db']:.3f}")
+    print(f"sndr_known_rescaled_db = {figures['sndr_known_rescaled_db']:.3f}")
+    print(f"blind_scale = {figures['fitted_weights'][0] / figures['known_weights'][0]:.5f}")
+    print(f"fitted_frequency_hz = {figures['fitted_frequency_hz']:.2f}")
+    print(f"fitted_amplitude_lsb = {figures['fitted_amplitude_lsb']:.3f}")
     print(f"fitted_offset_lsb = {figures['fitted_offset_lsb']:.4f}")
+    print(f"known_offset_lsb = {figures['known_offset_lsb']:.4f}")
+    print(f"condition = {figures['condition']:.2f}")
+    registers = register_values(figures["fitted_weights"])
+    for k, (weight, value) in enumerate(zip(figures["fitted_weights"], registers), start=1):
+        print(f"fitted_w{k}_lsb = {weight:.5f}")
+        print(f"fitted_w{k}_register = {value}")
+    for k, weight in enumerate(figures["known_weights"], start=1):
+        print(f"known_w{k}_lsb = {weight:.5f}")
+
+    corner_name = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+    record = corner.folder / "calibration_record.txt"
+    write_record(record, figures["calibration_decisions"], [
+        f"written by benches/model.py at {corner_name}, seed {SEED}",
+        f"{CALIBRATION_VOLTS} V sine of {CALIBRATION_PERIODS} periods, phase {CALIBRATION_PHASE} rad, in "
+        f"{CALIBRATION_SAMPLES} conversions; nine decisions a line, d1 first",
+    ])
+    own = record_figures(figures["calibration_decisions"])
+    print(f"calibration record: {record.name}, its own figures as make calibrate gives them")
+    for name in ("sndr_db", "sfdr_db", "inl_lsb", "dnl_min_lsb"):
+        print(f"record_{name} = {own[name]:.3f}")
 
     np.savez(corner.folder / "model_plots.npz", weights_lsb=weights, fitted_weights_lsb=figures["fitted_weights"],
              frequency_hz=figures["frequency_hz"], spectrum_dbfs=figures["spectrum_dbfs"],
              signal_hz=figures["signal_hz"], codes=figures["codes"], dnl_lsb=figures["dnl_lsb"],
-             inl_lsb=figures["inl_per_code_lsb"])
+             inl_lsb=figures["inl_per_code_lsb"], known_weights_lsb=figures["known_weights"],
+             known_dnl_lsb=figures["dnl_known_per_code_lsb"], known_inl_lsb=figures["inl_known_per_code_lsb"])
 
 
 if __name__ == "__main__":

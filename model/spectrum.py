@@ -1,4 +1,4 @@
-"""Spectral figures of a coherently sampled record."""
+"""Spectral figures of a record, coherently sampled or windowed."""
 
 import numpy as np
 
@@ -52,6 +52,48 @@ def sndr_db(samples, signal_bin):
     if carrier <= 0 or rest <= 0:
         raise MeasurementError("no carrier or no error in the record")
     return 10 * np.log10(carrier / rest)
+
+
+# 4-term Blackman-Harris: leakage stays 92 dB down from 4 bins off a tone
+BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
+LOBE_BINS = 4
+WINDOWED_SAMPLES = 64
+
+
+def blackman_harris(samples):
+    angle = 2 * np.pi * np.arange(samples) / samples
+    return sum((-1) ** order * weight * np.cos(order * angle) for order, weight in enumerate(BLACKMAN_HARRIS))
+
+
+def windowed_sfdr_db(samples):
+    """Carrier over the largest spur of a record of any frequency, in dB.
+
+    A tone's power is the sum of its peak bin and LOBE_BINS bins either side.
+    The spur is looked for outside the carrier's bins and those of DC.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or len(samples) < WINDOWED_SAMPLES:
+        raise MeasurementError(f"a windowed spectrum needs at least {WINDOWED_SAMPLES} samples")
+    if not np.isfinite(samples).all():
+        raise MeasurementError("record holds a non-finite sample")
+    spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * blackman_harris(len(samples)))) ** 2
+    spectrum[0] = 0.0
+
+    def lobe(bin_):
+        return slice(max(bin_ - LOBE_BINS, 0), bin_ + LOBE_BINS + 1)
+
+    peak = int(np.argmax(spectrum))
+    carrier = spectrum[lobe(peak)].sum()
+    if carrier <= 0:
+        raise MeasurementError("no carrier in the record")
+    if peak <= LOBE_BINS:
+        raise MeasurementError(f"the carrier lies within {LOBE_BINS} bins of DC: too few periods in the record")
+    spectrum[:LOBE_BINS + 1] = 0.0
+    spectrum[lobe(peak)] = 0.0
+    spur = spectrum[lobe(int(np.argmax(spectrum)))].sum()
+    if spur <= 0:
+        raise MeasurementError("no spur at all: the record is not a conversion")
+    return 10 * np.log10(carrier / spur)
 
 
 def sample_at(time, signal, instants):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model.adc import Parameters, convert
-from model.conversion import code10, estimate
+from model.conversion import MeasurementError, code10, estimate, register_weights
 from model.figures import TEST_PERIODS, TEST_SAMPLES, TEST_VOLTS, evaluate, linearity, ramp, ramp_end_lsb, sine
 from model.spectrum import sndr_db
 
@@ -29,7 +29,9 @@ def test_ideal_quantizer_through_the_spectrum_code(bits):
 
 
 def test_binary_ladder_is_nine_bits_and_its_code_eight():
-    figures = evaluate(Parameters(BINARY))
+    # A binary ladder has no over-range, so it is calibrated on a smaller sine
+    figures = evaluate(Parameters(BINARY), nominal=BINARY, calibration_volts=0.75)
+    assert np.array_equal(figures["fitted_weights"], BINARY)
     assert figures["sndr_db"] == pytest.approx(ideal_sndr(9) + BACKOFF_DB, abs=0.2)
     assert figures["sndr_code_db"] == pytest.approx(ideal_sndr(8) + BACKOFF_DB, abs=0.2)
     assert figures["inl_lsb"] == pytest.approx(0.0, abs=1e-9)
@@ -115,3 +117,39 @@ def test_calibration_a_few_percent_off_still_gives_linearity(scale):
     assert len(dnl) == 254
     assert dnl.min() > -0.8
     assert np.abs(inl).max() < 0.9
+
+
+def test_binary_ladder_refuses_the_usual_sine():
+    # 0.79 V puts over a tenth of the record within 3 LSB of a binary ladder's ends
+    with pytest.raises(MeasurementError, match="over full scale"):
+        evaluate(Parameters(BINARY), nominal=BINARY)
+
+
+NOISE = {"preamp_noise_mv": 0.31, "latch_noise_mv": 0.23, "ktc_mv": 0.13}
+
+
+@pytest.mark.parametrize("offset_mv", [4.0, -4.0])
+def test_blind_and_known_figures_side_by_side(offset_mv):
+    figures = evaluate(Parameters(NOMINAL, offset_mv=offset_mv, **NOISE))
+    for name in ("sndr", "sndr_code", "sfdr"):
+        assert figures[f"{name}_known_db"] > 40
+    assert figures["sndr_db"] == pytest.approx(figures["sndr_known_db"], abs=0.3)
+    assert figures["sndr_db"] > 50
+    assert figures["inl_known_lsb"] < 1 and figures["dnl_min_known_lsb"] > -0.9
+    # both fits' weights are register values
+    for weights in (figures["fitted_weights"], figures["known_weights"]):
+        assert np.array_equal(weights, register_weights(weights))
+    assert figures["fitted_offset_lsb"] == pytest.approx(offset_mv / 6.25, abs=0.1)
+    assert figures["fitted_offset_lsb"] == pytest.approx(figures["known_offset_lsb"], abs=0.02)
+    assert figures["fitted_amplitude_lsb"] == pytest.approx(0.79 / 0.00625 * figures["fitted_weights"][0] / 133.3894,
+                                                            rel=2e-3)
+    assert figures["fitted_frequency_hz"] == pytest.approx(7.37 / 8192 * 10e6, rel=1e-4)
+    assert 5 < figures["condition"] < 20
+
+
+def test_blind_fit_holds_w1_at_the_nominal_table():
+    table = NOMINAL * 1.01
+    figures = evaluate(Parameters(NOMINAL, **NOISE), nominal=table)
+    assert figures["fitted_weights"][0] == register_weights(table)[0]
+    assert figures["fitted_weights"][0] / figures["known_weights"][0] == pytest.approx(1.01, abs=1e-3)
+    assert figures["sndr_known_rescaled_db"] == pytest.approx(figures["sndr_db"], abs=0.1)
