@@ -1,8 +1,9 @@
 # jabiru-ladder build and checks
 
 PYTHON ?= python3
-COSIM := build/cosim/sar_ctrl.so
-RTL := rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
+COSIM := build/cosim/sar_logic.so
+RTL := rtl/scan_flop.sv rtl/clock_branch.sv rtl/sar_ctrl.sv rtl/sar_correct.sv rtl/sar_logic.sv rtl/sar_logic_cosim.sv
+RTL_INCLUDES := rtl/nominal_weights.svh
 CONFIGS := $(wildcard signoff/*.toml)
 CHECKED := $(filter-out %.limits.toml,$(CONFIGS))
 RUNS := $(CHECKED:signoff/%.toml=signoff-%)
@@ -25,12 +26,12 @@ all: $(COSIM) layout
 
 # vlnggen names its library after the first .v source; ours are .sv, so it
 # writes a bare .so, which we rename.
-$(COSIM): $(RTL)
+$(COSIM): $(RTL) $(RTL_INCLUDES)
 	rm -rf build/cosim
 	mkdir -p build/cosim
-	cp $(RTL) build/cosim/
-	cd build/cosim && ngspice vlnggen -- -Wall -Wno-ASCRANGE --top-module sar_ctrl_cosim \
-		sar_ctrl.sv sar_ctrl_cosim.sv > vlnggen.log 2>&1 < /dev/null
+	cp $(RTL) $(RTL_INCLUDES) build/cosim/
+	cd build/cosim && ngspice vlnggen -- -Wall -Wno-ASCRANGE --top-module sar_logic_cosim \
+		$(notdir $(RTL)) > vlnggen.log 2>&1 < /dev/null
 	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
@@ -72,9 +73,11 @@ convert: setup all
 	@echo "agreement after it (signoff/adc.toml)."
 	signoff sim sweeps/convert.toml dc_codes --corner tt
 
+# The table, then the weight registers' reset values from it
 weights: $(COSIM) layout
 	JABIRU_FIRST_TABLE=1 signoff sim signoff/adc.toml radix --corner tt
 	$(PYTHON) -m benches.write_weights build/signoff/adc.sim.radix/spec/radix/tt/weights.txt benches/nominal_weights.txt
+	$(PYTHON) -m benches.write_reset_weights benches/nominal_weights.txt rtl/nominal_weights.svh
 
 test: pytest
 	@$(MAKE) --no-print-directory signoff

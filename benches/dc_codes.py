@@ -13,7 +13,8 @@ from benches.sampler import INPUT_PEAK_V, SIGNAL_CYCLES
 from benches.stress import device_stress, mos_terminals
 from model.adc import Parameters, decision_residues
 from model.conversion import (BITS, LSB_VOLTS, MeasurementError, code8, estimate, first_good, high_pulses,
-                              ideal_level_volts, overrange_error, read_weights, words_from_waveform, worst_error)
+                              ideal_level_volts, overrange_error, read_weights, register_weights,
+                              words_from_waveform, worst_error)
 
 LEVELS = [8, 248, 24, 232, 40, 216, 56, 200, 72, 184, 88, 168, 104, 152, 120, 136]
 STARTUP = 3
@@ -22,6 +23,9 @@ STRESS_TIME = 0.2e-9
 SAMPLER_NODES = ["gate", "boost", "base", "enable", "track", "reset", "hold"]
 SIDES = {"p": ("vinp", "topp"), "n": ("vinn", "topn")}
 LADDER_NODES = [f"node{side}{k}" for side in "pn" for k in range(2, 10)]
+CODE_BITS = [f"code{bit}" for bit in range(7, -1, -1)]
+# a word_valid pulse must follow its valid pulse by one period, within this share of it
+WORD_DELAY_TOLERANCE = 0.1
 NOMINAL_WEIGHTS = Path("benches/nominal_weights.txt")
 SEED = 1
 
@@ -33,7 +37,7 @@ def record_names():
     names = ["valid"] + [f"d{k}" for k in range(1, 10)] + ["vdd", "sample"]
     for side, (source, top) in SIDES.items():
         names += [source, top] + [f"{side}.{node}" for node in SAMPLER_NODES]
-    return names + LADDER_NODES
+    return names + LADDER_NODES + ["word_valid"] + CODE_BITS
 
 
 def conversion_plan():
@@ -85,6 +89,56 @@ def conversion_words(record):
     if len(words) != len(plan):
         raise MeasurementError(f"{len(words)} conversions in the record, expected {len(plan)}")
     return words
+
+
+def ip_codes(time, valid, word_valid, bits, threshold):
+    """The IP's own code of every conversion, read in the middle of its word_valid pulse.
+
+    bits has one column per code bit, the most significant first. Each
+    conversion's word_valid pulse must start one clock period, the width of a
+    valid pulse, after its valid pulse.
+    """
+    time = np.asarray(time, dtype=float)
+    bits = np.asarray(bits, dtype=float)
+    if bits.ndim != 2 or bits.shape[0] != len(time) or bits.shape[1] == 0:
+        raise MeasurementError("code bits must have one row per time point and at least one column")
+    if not np.isfinite(bits).all():
+        raise MeasurementError("waveform holds a non-finite value")
+    starts, ends = high_pulses(time, valid, threshold)
+    word_starts, word_ends = high_pulses(time, word_valid, threshold)
+    if len(starts) == 0:
+        raise MeasurementError("no valid pulse in the record")
+    if len(word_starts) != len(starts):
+        raise MeasurementError(f"{len(word_starts)} word_valid pulses for {len(starts)} valid pulses")
+    period = np.median(ends - starts)
+    late = np.abs(word_starts - starts - period) > WORD_DELAY_TOLERANCE * period
+    if late.any():
+        raise MeasurementError(f"word_valid pulse {int(np.argmax(late)) + 1} does not follow its valid pulse "
+                               f"by one period of {period * 1e9:.3f} ns")
+    weights = 2 ** np.arange(bits.shape[1] - 1, -1, -1)
+    codes = []
+    for middle in 0.5 * (word_starts + word_ends):
+        high = [np.interp(middle, time, bits[:, column]) > threshold for column in range(bits.shape[1])]
+        codes.append(int(np.dot(high, weights)))
+    return np.array(codes, dtype=int)
+
+
+def conversion_codes(record):
+    """The IP's own code of every planned conversion in a record."""
+    bits = np.column_stack([record[name] for name in CODE_BITS])
+    codes = ip_codes(record["time"], record["valid"], record["word_valid"], bits, 0.5 * record["vdd"].max())
+    plan = conversion_plan()
+    if len(codes) != len(plan):
+        raise MeasurementError(f"{len(codes)} codes in the record, expected {len(plan)}")
+    return codes
+
+
+def code_mismatches(codes, reconstructed):
+    """Conversions (from 0) whose code differs from the one reconstructed from their decisions."""
+    codes, reconstructed = np.asarray(codes), np.asarray(reconstructed)
+    if codes.shape != reconstructed.shape or codes.ndim != 1 or codes.size == 0:
+        raise MeasurementError("codes and reconstructed codes must be non-empty lists of one length")
+    return np.flatnonzero(codes != reconstructed)
 
 
 def level_rows(values):
@@ -149,11 +203,20 @@ def largest_residue(partings):
     return max((abs(residue) for _, _, residue in partings), default=0.0)
 
 
-def print_codes(record, words):
+def print_codes(record, words, codes):
     time = record["time"]
     starts, ends = high_pulses(time, record["valid"], 0.5 * record["vdd"].max())
     plan = conversion_plan()
-    codes = code8(estimate(words, read_weights(NOMINAL_WEIGHTS)))
+
+    # the IP's own code against the one from its decisions and the registers' nominal table
+    reconstructed = code8(estimate(words, register_weights(read_weights(NOMINAL_WEIGHTS))))
+    differing = code_mismatches(codes, reconstructed)
+    for index in differing:
+        kind, code = plan[index]
+        print(f"FAIL conversion {index + 1} ({kind} {code}): the IP gives code {codes[index]}, "
+              f"its decisions {''.join(map(str, words[index]))} give {reconstructed[index]}")
+    print(f"code_mismatches = {len(differing)}")
+
     expected = np.array([code for _, code in plan])
     startup = first_good(np.abs(codes - expected)[:STARTUP], LIMIT_LSB)
 
@@ -203,7 +266,7 @@ def print_codes(record, words):
         print(f"bootstrap_{side}_max_v = {volts:.4f}")
 
 
-def print_agreement(corner, netlist, transistor_words):
+def print_agreement(corner, netlist, transistor_words, transistor_codes):
     ladder = view(netlist, "ladder")
     weights = simulate_weights(corner)
     print(f"weights: radix deck (benches/radix.sp), {ladder}")
@@ -215,13 +278,14 @@ def print_agreement(corner, netlist, transistor_words):
           f"{SAMPLER_SAMPLES} held samples, {view(netlist, 'sampler')}, linear term of the cubic fit")
     print(f"sampler_gain = {gain:.5f}")
 
-    table = read_weights(NOMINAL_WEIGHTS)
+    table = register_weights(read_weights(NOMINAL_WEIGHTS))
     model_words, residues = model_decisions(weights, gain)
     transistors, model = estimate(transistor_words, table), estimate(model_words, table)
-    transistor_codes, model_codes = code8(transistors), code8(model)
-    print(f"transistor codes: dc_codes deck (benches/dc_codes.sp), {ladder}, nominal weight table")
+    model_codes = code8(model)
+    print(f"transistor codes: the IP's own codes in the dc_codes deck (benches/dc_codes.sp), {ladder}, "
+          "nominal weight table in the register format")
     print("model codes: the weights and sampler gain above, noise-free, zero offset, no sampler distortion, "
-          "nominal weight table")
+          "nominal weight table in the register format")
     for level, transistor, modelled, x_transistor, x_model in zip(LEVELS, transistor_codes, model_codes,
                                                                    transistors, model):
         print(f"code_transistor_c{level:03d} = {transistor}")
@@ -230,8 +294,14 @@ def print_agreement(corner, netlist, transistor_words):
     print(f"agreement_lsb = {int(largest_difference(model_codes, transistor_codes))}")
     print(f"agreement_x_lsb = {largest_difference(model, transistors):.4f}")
 
-    # Model residue at the first decision where the words part
-    partings = parting_residues(transistor_words, model_words, residues, model_codes != transistor_codes)
+    # Model residue at the first decision where the words part. A level whose
+    # codes differ on equal decisions is the IP's own error, which
+    # code_mismatches counts.
+    differing = model_codes != transistor_codes
+    parted = (np.asarray(transistor_words) != model_words).any(axis=1)
+    for row in np.flatnonzero(differing & ~parted):
+        print(f"level {LEVELS[row]}: equal decisions, IP code {transistor_codes[row]}, model code {model_codes[row]}")
+    partings = parting_residues(transistor_words, model_words, residues, differing & parted)
     for row, decision, residue in partings:
         print(f"level {LEVELS[row]}: transistors {''.join(map(str, transistor_words[row]))}, "
               f"model {''.join(map(str, model_words[row]))}, first apart at d{decision}, "
@@ -253,13 +323,14 @@ def main():
     log = run_deck(corner, "dc_codes", project_deck(corner, "benches/dc_codes.sp", "dc_codes at the corner"))
     record = read_wrdata(corner.folder / "dc_codes.txt", record_names())
     words = conversion_words(record)
+    codes = conversion_codes(record)
     print(f"hold_delay_ns = {require(read_figures(log), ['hold_delay_ns'], 'dc_codes')[0]:g}")
-    print_codes(record, words)
+    print_codes(record, words, codes)
     if arguments.converter_only:
         print("converter alone: no radix, sampler or model run")
         return
 
-    print_agreement(corner, corner.netlist.read_text(), level_rows(words))
+    print_agreement(corner, corner.netlist.read_text(), level_rows(words), level_rows(codes))
 
 
 if __name__ == "__main__":

@@ -74,16 +74,22 @@ xresetbuffer resetsource 0 0 vddbench vddbench rst_n sky130_fd_sc_hd__buf_1
 vmode modesource 0 pwl(0 0 100n {vdd})
 xmodebuffer modesource 0 0 vddbench vddbench mode sky130_fd_sc_hd__buf_1
 
+* weight write port held idle, so the registers keep the nominal table
+vweight weightsource 0 0
+xweightbuffer weightsource 0 0 vddbench vddbench weightidle sky130_fd_sc_hd__buf_1
+
 * converter
 xcore vinp vinn vrefp vrefn vcm ibias mode clk cmpen sample rstl
 + b1 b2 b3 b4 b5 b6 b7 b8 b9 dp dn vdd 0 adc_core
 
-* controller
-* The delay covers the routed controller's slowest clock-to-output, 1.80 ns
-* at ss_n40C_1v60 with the 5% derate (flow bench).
-.model controller d_cosim simulation = "$ROOT/build/cosim/sar_ctrl.so" delay = 1.9n
-xcontroller clk rst_n dp sample rstl cmpen b1 b2 b3 b4 b5 b6 b7 b8 b9
-+ d1 d2 d3 d4 d5 d6 d7 d8 d9 valid vddbench controlled
+* controller and correction
+* The delay covers the slowest clock-to-output of the routed logic's ports
+* that drive the converter, 1.77 ns at ss_n40C_1v60 with the 5% derate (flow
+* bench).
+.model controller d_cosim simulation = "$ROOT/build/cosim/sar_logic.so" delay = 1.9n
+xcontroller clk rst_n dp weightidle sample rstl cmpen b1 b2 b3 b4 b5 b6 b7 b8 b9
++ d1 d2 d3 d4 d5 d6 d7 d8 d9 valid code7 code6 code5 code4 code3 code2 code1 code0 word_valid
++ vddbench controlled
 
 .control
 set num_threads=1
@@ -97,8 +103,9 @@ save v(valid) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(vdd)
 + v(xcore.xladder.nodep6) v(xcore.xladder.nodep7) v(xcore.xladder.nodep8) v(xcore.xladder.nodep9)
 + v(xcore.xladder.noden2) v(xcore.xladder.noden3) v(xcore.xladder.noden4) v(xcore.xladder.noden5)
 + v(xcore.xladder.noden6) v(xcore.xladder.noden7) v(xcore.xladder.noden8) v(xcore.xladder.noden9)
-* 277 clock periods
-tran 20p 2308.4n 0 250p uic
++ v(word_valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+* 277 clock periods, then the last word_valid pulse to its end
+tran 20p 2311n 0 250p uic
 let half = vecmax(v(vdd)) / 2
 meas tran samplefall when v(sample) = $&half fall = 1
 meas tran holdfall when v(xcore.hold) = $&half fall = 1
@@ -113,6 +120,7 @@ wrdata dc_codes.txt v(valid) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d
 + v(xcore.xladder.nodep6) v(xcore.xladder.nodep7) v(xcore.xladder.nodep8) v(xcore.xladder.nodep9)
 + v(xcore.xladder.noden2) v(xcore.xladder.noden3) v(xcore.xladder.noden4) v(xcore.xladder.noden5)
 + v(xcore.xladder.noden6) v(xcore.xladder.noden7) v(xcore.xladder.noden8) v(xcore.xladder.noden9)
++ v(word_valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 
 .include cells/adc_core.spice

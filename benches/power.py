@@ -43,6 +43,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     names = ["valid"] + [f"d{k}" for k in range(1, 10)] + ["mode"]
     names += [name for pair in SUPPLIES for name in pair]
+    names += ["word_valid"] + [f"code{bit}" for bit in range(7, -1, -1)]
     record = read_wrdata(folder / "power.txt", names)
     time = record["time"]
     threshold = 0.5 * record["vdd"].max()

@@ -9,6 +9,11 @@ TIMING_NUMBERS = ("setup_slack", "hold_slack", "clock_to_output", "decision_inpu
 TIMING_TEXT = ("decision_source",)
 ROUTE_DRC = "detailedroute__route__drc_errors"
 ROUTE_ANTENNA = "detailedroute__antenna__violating__nets"
+CELL_COUNT = "finish__design__instance__count__stdcell"
+CELL_AREA = "finish__design__instance__area__stdcell"
+TAP_COUNT = "finish__design__instance__count__class:tap_cell"
+TAP_AREA = "finish__design__instance__area__class:tap_cell"
+DIE_AREA = "finish__design__die__area"
 
 
 class ReportError(Exception):
@@ -63,6 +68,33 @@ def read_route(path):
     return tuple(counts)
 
 
+def read_size(path):
+    """Cells of the routed design and their area, tap cells left out, with the die area, from the final metrics.
+
+    Fill cells are not counted among the standard cells there.
+    """
+    try:
+        metrics = json.load(open(path))
+    except OSError as error:
+        raise ReportError(f"{path}: {error.strerror}")
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: not JSON ({error.msg})")
+    if not isinstance(metrics, dict):
+        raise ReportError(f"{path}: not a table of metrics")
+
+    values = {}
+    for key in (CELL_COUNT, CELL_AREA, TAP_COUNT, TAP_AREA, DIE_AREA):
+        value = metrics.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value < 0:
+            raise ReportError(f"{path}: no figure under {key}")
+        values[key] = value
+    cells = values[CELL_COUNT] - values[TAP_COUNT]
+    area = values[CELL_AREA] - values[TAP_AREA]
+    if cells <= 0 or area <= 0 or values[DIE_AREA] < values[CELL_AREA]:
+        raise ReportError(f"{path}: cell count and areas do not add up")
+    return {"cells": int(cells), "cell_area_um2": float(area), "die_area_um2": float(values[DIE_AREA])}
+
+
 def worst(slow, fast):
     """Least slacks over every corner, latest clock-to-output over the slow ones."""
     if not slow or not fast:
@@ -83,6 +115,7 @@ def worst(slow, fast):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--route", required=True, help="metrics JSON of the detailed route step")
+    parser.add_argument("--size", required=True, help="metrics JSON of the final report")
     parser.add_argument("--slow", action="append", default=[], help="timing log at a slow corner")
     parser.add_argument("--fast", action="append", default=[], help="timing log at a fast corner")
     arguments = parser.parse_args(argv)
@@ -92,6 +125,7 @@ def main(argv=None):
         fast = [read_timing(path) for path in arguments.fast]
         figures = worst(slow, fast)
         drc, antenna = read_route(arguments.route)
+        size = read_size(arguments.size)
     except ReportError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -107,6 +141,9 @@ def main(argv=None):
     print(f"route_violations = {drc + antenna}")
     print(f"route violations are {drc} detailed-route DRC errors and {antenna} nets "
           "failing check_antennas after detailed routing")
+    print(f"routed_cells = {size['cells']}")
+    print(f"routed_cell_area_um2 = {size['cell_area_um2']:.1f}")
+    print(f"routed cells and their area leave out tap and fill cells; the die is {size['die_area_um2']:.1f} um2")
     return 0
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# sar_ctrl through the kit's stock OpenROAD flow, then OpenSTA at each Liberty corner
+# sar_logic through the kit's stock OpenROAD flow, then OpenSTA at each Liberty corner
 set -euo pipefail
 
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow}"
@@ -37,7 +37,7 @@ fi
 echo "flow run took $(( $(date +%s) - start )) s"
 
 # timing, one Liberty corner at a time
-results="$work/results/sky130hd/sar_ctrl/base"
+results="$work/results/sky130hd/sar_logic/base"
 slow=()
 fast=()
 for corner in ss_100C_1v60 ss_n40C_1v60 ff_n40C_1v95 ff_100C_1v95; do
@@ -55,5 +55,6 @@ for corner in ss_100C_1v60 ss_n40C_1v60 ff_n40C_1v95 ff_100C_1v95; do
   esac
 done
 
-python3 "$root/flow/read_reports.py" --route "$work/logs/sky130hd/sar_ctrl/base/5_2_route.json" \
+logs="$work/logs/sky130hd/sar_logic/base"
+python3 "$root/flow/read_reports.py" --route "$logs/5_2_route.json" --size "$logs/6_report.json" \
   "${slow[@]}" "${fast[@]}"

@@ -1,7 +1,7 @@
-# Routed sar_ctrl at one Liberty corner, read by OpenSTA
+# Routed sar_logic at one Liberty corner, read by OpenSTA
 read_liberty $::env(LIBERTY)
 read_verilog $::env(NETLIST)
-link_design sar_ctrl
+link_design sar_logic
 read_sdc $::env(SDC)
 read_spef $::env(SPEF)
 set_propagated_clock [all_clocks]

@@ -17,20 +17,22 @@ module sar_ctrl_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic decision = 1'bx;
-  logic [21:0] out;
+  logic [30:0] out;
 
-  // device, through the d_cosim wrapper and its port order
-  sar_ctrl_cosim dut (
-      .in ({clk, rst_n, decision}),
+  // device, through the d_cosim wrapper and its port order, write port idle
+  sar_logic_cosim dut (
+      .in ({clk, rst_n, decision, 1'b0, 4'd0, 13'd0}),
       .out(out)
   );
 
-  wire       sample = out[21];
-  wire       rstl = out[20];
-  wire       cmpen = out[19];
-  wire [1:9] trial = out[18:10];
-  wire [1:9] data = out[9:1];
-  wire       valid = out[0];
+  wire       sample = out[30];
+  wire       rstl = out[29];
+  wire       cmpen = out[28];
+  wire [1:9] trial = out[27:19];
+  wire [1:9] data = out[18:10];
+  wire       valid = out[9];
+  wire [7:0] code = out[8:1];
+  wire       word_valid = out[0];
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -42,8 +44,9 @@ module sar_ctrl_tb;
       $display("FAIL at %0.3f ns: %s", $realtime, message);
   endtask
 
-  // nominal weights
+  // nominal weights, and as the weight registers hold them
   real weight[1:9];
+  real register_weight[1:9];
   real top_of_range;
   real redundancy_excess;
 
@@ -71,6 +74,7 @@ module sar_ctrl_tb;
           $fatal(1, "bad weight line in %0s: %0s", path, line);
         end
         weight[index] = value;
+        register_weight[index] = $floor(value * 32.0 + 0.5) / 32.0;
         seen[index] = 1'b1;
         found++;
       end
@@ -109,6 +113,17 @@ module sar_ctrl_tb;
 
   function automatic int code8(input logic [1:9] bits);
     int code = $rtoi($floor(estimate_lsb(bits))) + 128;
+    if (code < 0) code = 0;
+    if (code > 255) code = 255;
+    return code;
+  endfunction
+
+  // the code that the correction gives from the register-format weights
+  function automatic int register_code8(input logic [1:9] bits);
+    real x = -register_weight[1] + register_weight[9] / 2.0;
+    int code;
+    for (int k = 1; k <= 9; k++) if (bits[k]) x += register_weight[k];
+    code = $rtoi($floor(x)) + 128;
     if (code < 0) code = 0;
     if (code > 255) code = 255;
     return code;
@@ -154,7 +169,10 @@ module sar_ctrl_tb;
 
   // schedule, register and output word, checked in every cycle
   logic [1:9] last_word = '0;
+  logic [7:0] last_code = '0;
+  logic code_due = 1'b0;
   int words = 0;
+  int codes = 0;
 
   function automatic logic [1:9] expected_trial(input int c);
     logic [1:9] bits;
@@ -187,11 +205,23 @@ module sar_ctrl_tb;
       fail($sformatf("input %0.4f LSB under range: code %0d, expected 0", held, code8(data)));
   endtask
 
+  // The IP's own code follows its word by one cycle, with word_valid.
+  task automatic check_code;
+    codes++;
+    if (code !== 8'(register_code8(last_word)))
+      fail($sformatf("word %b: code %0d, expected %0d", last_word, code, register_code8(last_word)));
+    last_code = code;
+  endtask
+
   always @(negedge clk) begin
     check_pin("sample", sample, cycle == 11 || cycle <= 1);
     check_pin("rstl", rstl, cycle == 0);
     check_pin("cmpen", cmpen, cycle >= 2 && cycle <= 10);
     check_pin("valid", valid, cycle == 11);
+    check_pin("word_valid", word_valid, code_due);
+    if (rst_n && code_due) check_code;
+    else if (code !== last_code) fail($sformatf("cycle %0d: code changed to %0d without word_valid", cycle, code));
+    code_due = rst_n && cycle == 11;
     if ($isunknown(trial) || trial !== expected_trial(cycle))
       fail($sformatf("cycle %0d: register %b, expected %b", cycle, trial, expected_trial(cycle)));
     if (rst_n && cycle == 11) begin
@@ -250,13 +280,15 @@ module sar_ctrl_tb;
     repeat (6) @(posedge clk);
     #1.0 rst_n = 1'b0;
     last_word = '0;
+    last_code = '0;
     #1.0;
     check_pin("sample in reset", sample, 1'b1);
     check_pin("rstl in reset", rstl, 1'b1);
     check_pin("cmpen in reset", cmpen, 1'b0);
     check_pin("valid in reset", valid, 1'b0);
-    if (trial !== SAMPLE_STATE || data !== '0)
-      fail($sformatf("reset left register %b and word %b", trial, data));
+    check_pin("word_valid in reset", word_valid, 1'b0);
+    if (trial !== SAMPLE_STATE || data !== '0 || code !== '0)
+      fail($sformatf("reset left register %b, word %b and code %0d", trial, data, code));
     repeat (2) @(posedge clk);
     @(negedge clk) rst_n = 1'b1;
 
@@ -265,11 +297,14 @@ module sar_ctrl_tb;
       levels.push_back(uniform(-weight[1] - 4.0, top_of_range + 4.0));
     expected_words += levels.size();
     convert_all;
+    @(negedge clk);
     #1.0;
 
     if (words != expected_words)
       fail($sformatf("%0d output words checked, expected %0d", words, expected_words));
-    $display("checked %0d conversions", words);
+    if (codes != expected_words)
+      fail($sformatf("%0d codes checked, expected %0d", codes, expected_words));
+    $display("checked %0d conversions and their codes", words);
     $display("failures = %0d", failures);
     $finish;
   end
