@@ -251,9 +251,9 @@ The design as signed off with the ladder drawn was reviewed once more,
 together with the plan to draw the other three blocks, to put the radix
 correction in the logic and to calibrate without a known input. The reviewer
 read the kit's Liberty tables and the project's netlists and ran small Python
-checks with the project's own ``model/``. Findings 15 to 18 concern the
-correction logic and the blind calibration, which are not built yet, so no
-run covers them so far.
+checks with the project's own ``model/``. Findings 14 to 18 concern the
+drawn comparator, the correction logic and the blind calibration, and each
+is now covered by a run of ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -276,11 +276,14 @@ run covers them so far.
        10 ps step limit) and writes that time into the SDC with its source.
        The drawn latch, with its head widened to 4 um, decides in 0.66 ns in
        fast mode and 0.86 ns in slow mode, so the budget is missed in slow
-       mode; setup slack stays at 0.28 ns (see ``doc/failures.md``).
-     - ``flow`` (rows ``flow_setup``, ``flow_hold``), which prints the
-       decision times it used; ``comparator`` (rows ``decision_fast``,
-       ``decision_slow``) and ``decision_fast_extracted`` in
-       ``signoff/latch.toml``.
+       mode (see ``doc/failures.md``). The correction accumulates one cycle
+       behind the decisions: ``decision`` drives the controller's flops and
+       one flop of the correction, and no logic, and ``word`` and ``code``
+       appear in cycle 0 with ``word_valid``.
+     - ``flow`` (rows ``flow_setup``, ``flow_hold``), which routes the
+       controller with the correction and prints the decision times it used;
+       ``comparator`` (rows ``decision_fast``, ``decision_slow``) and
+       ``decision_fast_extracted`` in ``signoff/latch.toml``.
    * - A blind fit on a sine smaller than w1 - w2 (about 0.40 V peak at
        ss_cold) sees d2 as the complement of d1, so w1 sets no scale. The
        solve returns w2 = 133.39 LSB, w3 .. w9 = 0 and zero amplitude at
@@ -288,22 +291,34 @@ run covers them so far.
      - high
      - The blind fit must refuse a record whose fitted amplitude is under
        0.75 of full scale, that lacks the (d1, d2) pairs (1, 1) and (0, 0),
-       or whose condition number exceeds 50.
-     - Not built yet: the blind calibration is the next step.
+       or whose condition number exceeds 50. ``model.calibration.blind_fit``
+       does so, with the reason in the error. The condition number is that
+       of the joint solve's matrix with unit-length columns, 10.1 to 10.6 in
+       the model's records.
+     - ``tests/test_model_calibration.py``: sines of 0.35 V and 0.55 V peak,
+       a record too short to fit, nearly equal columns and a record in
+       reversed bit order are refused; ``tests/test_model_calibrate.py``
+       does the same through ``make calibrate``'s code.
    * - A calibration sine 0.5 dB over full scale at ff_hot clips 724 of
        8192 conversions and SNDR falls from 51.1 to 45.5 dB, for the blind
        and the known-input fit alike.
      - medium
      - Leave out conversions whose nominal estimate lies within 3 LSB of
        either end, and refuse a record that loses over a tenth.
-     - Not built yet: the blind calibration is the next step.
+     - ``tests/test_model_calibration.py``: a sine 0.5 dB over full scale on
+       the ff_hot ladder loses 9.9% and comes within 0.3 dB of a clean
+       known-input fit; 1 dB over is refused.
    * - The model rounds the word with numpy's half-to-even rule, fixed-point
        logic rounds half up. Ties occur whenever w9's register value is
        even, so 23 to 26 of about 391 reachable words would differ by a
        quarter LSB between the model and the logic.
      - medium
-     - Rounding becomes floor(4x + 1/2) in the model and in the logic.
-     - Not built yet: the model changes with the correction logic.
+     - Rounding is floor(4x + 1/2) in the model (``model.conversion.code10``)
+       and in the logic.
+     - ``tests/test_conversion.py`` on ties; ``tb/sar_correct_tb.sv`` (row
+       ``logic_bench``) against its reference with 655 ties among its cases;
+       ``dc_codes`` (row ``code_reconstruction``), which checks the IP's own
+       code against the reconstruction at every corner.
    * - The planned 8.5-bit register format holds each weight but not their
        sum, x is signed, and w9/2 needs 1/64 LSB. A 5-fractional-bit
        accumulator gets 42 of 394 tt words wrong, and registers at their
@@ -311,7 +326,12 @@ run covers them so far.
      - medium
      - A two's-complement accumulator with 6 fractional bits, adding
        (d9 + 1/2) w9 as one term, about 19 bits wide or saturating.
-     - Not built yet: the correction logic is the next step.
+       ``rtl/sar_correct.sv`` sums in 1/64 LSB in 19 bits, which no register
+       contents can wrap.
+     - ``tb/sar_correct_tb.sv`` (row ``logic_bench``) with every register at
+       0 and at 8191, both ends of the range in 1/64 LSB steps and random
+       weights and decisions; the planted fault ``correction_half_w9``, which
+       drops w9/2, is caught by ``logic_bench``.
    * - The agreement bench sat on its 1 LSB limit at ss_hot and ff_hot. The
        transistors' gain is about 0.4% below what the radix weights predict,
        and the agreement model carried no gain term, although the sampler

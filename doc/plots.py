@@ -74,7 +74,7 @@ def spectrum_plot(run, out):
     axes.set_ylim(-130, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("power (dBFS)")
-    axes.set_title(f"Calibrated spectrum, {float(record['signal_hz']) / 1e6:.2f} MHz at 10 MS/s, "
+    axes.set_title(f"Spectrum after blind calibration, {float(record['signal_hz']) / 1e6:.2f} MHz at 10 MS/s, "
                    f"quarter-LSB word, {corner} (model)", fontsize=9)
     axes.grid(alpha=0.3)
     save(figure, out / "spectrum.png")
@@ -89,7 +89,7 @@ def linearity_plot(run, out):
     dnl_axes.set_ylabel("DNL (LSB)")
     inl_axes.set_ylabel("INL (LSB)")
     inl_axes.set_xlabel("8-bit code")
-    dnl_axes.set_title("Calibrated 8-bit codes, code density on a ramp (model)", fontsize=9)
+    dnl_axes.set_title("8-bit codes after blind calibration, code density on a ramp (model)", fontsize=9)
     for axes in (dnl_axes, inl_axes):
         axes.axhline(0, color="grey", linewidth=0.5)
         axes.grid(alpha=0.3)
@@ -109,7 +109,7 @@ def dc_codes_plot(run, out):
     axes.axhline(0, color="grey", linewidth=0.5)
     axes.set_xlabel("level (code centre)")
     axes.set_ylabel("code error (LSB)")
-    axes.set_title("16 DC levels at 10 MS/s, nominal weight table", fontsize=9)
+    axes.set_title("16 DC levels at 10 MS/s, IP codes and model, nominal weights in the registers", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=6, ncol=2)
     save(figure, out / "dc_codes.png")

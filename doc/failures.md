@@ -342,6 +342,58 @@ MAKEFLAGS, and its targets are not safe to build in parallel. `flow/run.sh`
 now clears MAKEFLAGS and runs the flow with `-j1`; under a parallel outer
 make it routes as it does alone.
 
+## Correction logic
+
+**Setup missed in cycle 11.** The first routed `sar_logic` missed setup by
+4.3 ns at ss_n40C_1v60. The last term, its rounding and clipping all fall
+in cycle 11, and the path ran through a cycle decoder, the kit's full-adder
+cells (about 1 ns a bit of ripple there) and slow wide gates (OR4 and the
+2111 AND-OR types). The flow now maps adders with Yosys's own logic, the
+slowest gates are in `DONT_USE_CELLS`, the strobes for cycles 2, 3 and 11
+are decoded a cycle ahead, the decision is captured once more in a flop of
+its own, and the sum's start value is loaded at its register's input. The
+worst setup slack is 0.370 ns at ss_n40C_1v60 in the CI run of 5c37682.
+
+**Clock-to-output pushed up by the correction's flops.** With the
+correction's 295 flops on the controller's clock net, the clock tree's
+latency rose from 0.46 ns to about 1.1 ns, and the slowest register output
+that drives the ladder followed the clock port by 2.5 to 2.6 ns at
+ss_n40C_1v60, over the 1.9 ns d_cosim delay of the converter benches. The
+correction now hangs below a kit clock gate held open (`rtl/clock_branch.sv`),
+which gives it a clock tree of its own, and the outputs have no port
+buffers. The slowest output that drives the ladder is back to 1.77 ns.
+
+**Wide d_cosim output vector garbled.** A first wrapper put the 10-bit
+`word` in the output vector as well, 41 bits in all, and bit 40 read back
+bit 8's value. vlnggen's shim builds each output bit's mask with an int
+shift, so bits above 31 come out wrong. The wrapper's output vector now
+stops at 31 bits and leaves `word` out. The converter benches record the
+IP's `code` and `word_valid`, and `word` is checked in Icarus alone.
+
+**Cell budget missed.** The plan allows the correction under 600 cells of
+sky130_fd_sc_hd. Hierarchical synthesis in a scratch run of the flow gave
+`sar_correct` 762 cells. About 295 are flops, and 234 of those are the nine
+weight registers and the copy that each conversion takes at the start of
+its cycle 3, so that a write never lands half-way through a conversion. A
+version built from plain flops and multiplexers came to over 1000 cells, so
+the registers use the kit's scan flops, whose scan input is the write path.
+
+## Blind calibration
+
+**Blind fit 0.23 dB under the known-input fit at ss_cold.** The plan allows
+the blind calibration 0.2 dB below the known-input fit. At ss_cold the model
+bench read 50.329 dB blind against 50.563 dB known (`signoff sim
+signoff/adc.toml model --corner ss_cold` on commit 543f045). The blind fit holds w1 at the tt table's 132.62 LSB, while the
+known-input fit finds 133.97 LSB there, so the blind words are on a scale
+1.0% smaller. The known-input weights brought to the blind fit's scale give
+exactly the blind figure, 50.329 dB, so the fit's ratios are right and the
+difference is the quarter-LSB rounding of the word, which falls differently
+on the ladder's levels at another scale (about +-0.15 dB over seeds). The
+scale cannot be observed without a known amplitude, so nothing in the fit
+changes it. The CI run of 5c37682 read the same -0.234 dB at ss_cold and
+-0.214 dB at ss_hot, with +0.152 dB at tt and -0.126 dB at ff_hot. The
+README gives both figures at every corner.
+
 ## Model
 
 **Nyquist bin counted twice.** A record of 100 sin(2 pi 2007 n / 4096) plus a
