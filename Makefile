@@ -64,7 +64,7 @@ plots:
 # Blind calibration of a record of decisions, nine a line with d1 first:
 # the register values to write and the figures that they give on the record
 .PHONY: calibrate
-calibrate:
+calibrate: setup
 	@test -n "$(RECORD)" || { echo "make calibrate RECORD=file: no record given" >&2; exit 2; }
 	@$(PYTHON) -m model.calibrate "$(RECORD)"
 
