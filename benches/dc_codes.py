@@ -12,8 +12,8 @@ from benches.records import read_wrdata, run_post
 from benches.sampler import INPUT_PEAK_V, SIGNAL_CYCLES
 from benches.stress import device_stress, mos_terminals
 from model.adc import Parameters, decision_residues
-from model.conversion import (BITS, LSB_VOLTS, MeasurementError, code8, estimate, first_good, high_pulses,
-                              ideal_level_volts, overrange_error, read_weights, register_weights,
+from model.conversion import (BITS, LSB_VOLTS, MeasurementError, code8, codes_from_waveform, estimate, first_good,
+                              high_pulses, ideal_level_volts, overrange_error, read_weights, register_weights,
                               words_from_waveform, worst_error)
 
 LEVELS = [8, 248, 24, 232, 40, 216, 56, 200, 72, 184, 88, 168, 104, 152, 120, 136]
@@ -24,8 +24,6 @@ SAMPLER_NODES = ["gate", "boost", "base", "enable", "track", "reset", "hold"]
 SIDES = {"p": ("vinp", "topp"), "n": ("vinn", "topn")}
 LADDER_NODES = [f"node{side}{k}" for side in "pn" for k in range(2, 10)]
 CODE_BITS = [f"code{bit}" for bit in range(7, -1, -1)]
-# a word_valid pulse must follow its valid pulse by one period, within this share of it
-WORD_DELAY_TOLERANCE = 0.1
 NOMINAL_WEIGHTS = Path("benches/nominal_weights.txt")
 SEED = 1
 
@@ -91,42 +89,10 @@ def conversion_words(record):
     return words
 
 
-def ip_codes(time, valid, word_valid, bits, threshold):
-    """The IP's own code of every conversion, read in the middle of its word_valid pulse.
-
-    bits has one column per code bit, the most significant first. Each
-    conversion's word_valid pulse must start one clock period, the width of a
-    valid pulse, after its valid pulse.
-    """
-    time = np.asarray(time, dtype=float)
-    bits = np.asarray(bits, dtype=float)
-    if bits.ndim != 2 or bits.shape[0] != len(time) or bits.shape[1] == 0:
-        raise MeasurementError("code bits must have one row per time point and at least one column")
-    if not np.isfinite(bits).all():
-        raise MeasurementError("waveform holds a non-finite value")
-    starts, ends = high_pulses(time, valid, threshold)
-    word_starts, word_ends = high_pulses(time, word_valid, threshold)
-    if len(starts) == 0:
-        raise MeasurementError("no valid pulse in the record")
-    if len(word_starts) != len(starts):
-        raise MeasurementError(f"{len(word_starts)} word_valid pulses for {len(starts)} valid pulses")
-    period = np.median(ends - starts)
-    late = np.abs(word_starts - starts - period) > WORD_DELAY_TOLERANCE * period
-    if late.any():
-        raise MeasurementError(f"word_valid pulse {int(np.argmax(late)) + 1} does not follow its valid pulse "
-                               f"by one period of {period * 1e9:.3f} ns")
-    weights = 2 ** np.arange(bits.shape[1] - 1, -1, -1)
-    codes = []
-    for middle in 0.5 * (word_starts + word_ends):
-        high = [np.interp(middle, time, bits[:, column]) > threshold for column in range(bits.shape[1])]
-        codes.append(int(np.dot(high, weights)))
-    return np.array(codes, dtype=int)
-
-
 def conversion_codes(record):
     """The IP's own code of every planned conversion in a record."""
     bits = np.column_stack([record[name] for name in CODE_BITS])
-    codes = ip_codes(record["time"], record["valid"], record["word_valid"], bits, 0.5 * record["vdd"].max())
+    codes = codes_from_waveform(record["time"], record["valid"], record["word_valid"], bits, 0.5 * record["vdd"].max())
     plan = conversion_plan()
     if len(codes) != len(plan):
         raise MeasurementError(f"{len(codes)} codes in the record, expected {len(plan)}")

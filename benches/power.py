@@ -7,7 +7,7 @@ import numpy as np
 
 from benches.records import read_wrdata, run_post
 from benches.supply import average_power
-from model.conversion import MeasurementError, code8, estimate, read_weights, words_from_waveform
+from model.conversion import MeasurementError, codes_from_waveform
 
 CONVERSIONS = 8
 LEVEL = 88
@@ -41,9 +41,8 @@ def mode_windows(edges, fast_mode, conversions=CONVERSIONS):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    names = ["valid"] + [f"d{k}" for k in range(1, 10)] + ["mode"]
-    names += [name for pair in SUPPLIES for name in pair]
-    names += ["word_valid"] + [f"code{bit}" for bit in range(7, -1, -1)]
+    code_bits = [f"code{bit}" for bit in range(7, -1, -1)]
+    names = ["valid", "mode"] + [name for pair in SUPPLIES for name in pair] + ["word_valid"] + code_bits
     record = read_wrdata(folder / "power.txt", names)
     time = record["time"]
     threshold = 0.5 * record["vdd"].max()
@@ -59,11 +58,11 @@ def main():
     fast_power = average_power(time, voltages, currents, *fast_window)
     slow_power = average_power(time, voltages, currents, *slow_window)
 
-    bits = np.column_stack([record[f"d{k}"] for k in range(1, 10)])
-    words = words_from_waveform(time, record["valid"], bits, threshold)
-    if len(words) != len(edges) - (record["valid"][-1] > threshold):
-        raise MeasurementError("words and conversions do not line up")
-    codes = code8(estimate(words, read_weights(Path("benches/nominal_weights.txt"))))
+    # the IP's own codes, one for each whole conversion
+    bits = np.column_stack([record[name] for name in code_bits])
+    codes = codes_from_waveform(time, record["valid"], record["word_valid"], bits, threshold)
+    if len(codes) != len(edges) - (record["valid"][-1] > threshold):
+        raise MeasurementError("codes and conversions do not line up")
     first_slow = int(np.count_nonzero(fast_mode))
 
     # power means nothing unless the converter was converting in both modes

@@ -57,14 +57,14 @@ xcontroller clk rst_n dp weightidle sample rstl cmpen b1 b2 b3 b4 b5 b6 b7 b8 b9
 
 .control
 set num_threads=1
-save v(valid) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(mode)
+save v(valid) v(mode)
 + v(vdd) i(vsupply) v(vrefp) i(vrefpsource) v(vrefn) i(vrefnsource) v(vcm) i(vcmsource)
 + v(word_valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 * Nine fast conversions, the one that the mode change cuts, then nine slow
-* ones. Between edges the 1 ns step limit gives the same powers and codes
-* as 250 ps.
-tran 20p 5450n 0 1n uic
-wrdata power.txt v(valid) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(mode)
+* ones, and the last one's word in the next cycle 0. Between edges the 1 ns
+* step limit gives the same powers and codes as 250 ps.
+tran 20p 5470n 0 1n uic
+wrdata power.txt v(valid) v(mode)
 + v(vdd) i(vsupply) v(vrefp) i(vrefpsource) v(vrefn) i(vrefnsource) v(vcm) i(vcmsource)
 + v(word_valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc

@@ -12,6 +12,9 @@ LSB_VOLTS = 1.6 / 256
 WEIGHT_FRACTION_BITS = 5
 WEIGHT_REGISTER_BITS = 13
 
+# a word_valid pulse must follow its valid pulse by one period, within this share of it
+WORD_DELAY_TOLERANCE = 0.1
+
 
 class MeasurementError(Exception):
     """A record that cannot give a figure."""
@@ -133,6 +136,39 @@ def words_from_waveform(time, valid, bits, threshold):
         row = [np.interp(middle, time, bits[:, k]) > threshold for k in range(BITS)]
         words.append(np.array(row, dtype=int))
     return np.array(words, dtype=int).reshape(-1, BITS)
+
+
+def codes_from_waveform(time, valid, word_valid, bits, threshold):
+    """The IP's own code of every conversion, read in the middle of its word_valid pulse.
+
+    bits has one column per code bit, the most significant first. Each
+    conversion's word_valid pulse must start as its valid pulse ends, one
+    clock period after it starts, so records with two clock rates serve.
+    """
+    time = np.asarray(time, dtype=float)
+    bits = np.asarray(bits, dtype=float)
+    if bits.ndim != 2 or bits.shape[0] != len(time) or bits.shape[1] == 0:
+        raise MeasurementError("code bits must have one row per time point and at least one column")
+    if not np.isfinite(bits).all():
+        raise MeasurementError("waveform holds a non-finite value")
+    starts, ends = high_pulses(time, valid, threshold)
+    word_starts, word_ends = high_pulses(time, word_valid, threshold)
+    if len(starts) == 0:
+        raise MeasurementError("no valid pulse in the record")
+    if len(word_starts) != len(starts):
+        raise MeasurementError(f"{len(word_starts)} word_valid pulses for {len(starts)} valid pulses")
+    periods = ends - starts
+    late = np.abs(word_starts - ends) > WORD_DELAY_TOLERANCE * periods
+    if late.any():
+        index = int(np.argmax(late))
+        raise MeasurementError(f"word_valid pulse {index + 1} does not follow its valid pulse by its period of "
+                               f"{periods[index] * 1e9:.3f} ns")
+    weights = 2 ** np.arange(bits.shape[1] - 1, -1, -1)
+    codes = []
+    for middle in 0.5 * (word_starts + word_ends):
+        high = [np.interp(middle, time, bits[:, column]) > threshold for column in range(bits.shape[1])]
+        codes.append(int(np.dot(high, weights)))
+    return np.array(codes, dtype=int)
 
 
 def worst_error(codes, ideal):

@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.conversion import (MeasurementError, code8, code10, estimate, first_good, high_pulses, overrange_error,
-                              read_weights, register_values, register_weights, words_from_waveform, worst_error)
+from model.conversion import (MeasurementError, code8, code10, codes_from_waveform, estimate, first_good, high_pulses,
+                              overrange_error, read_weights, register_values, register_weights, words_from_waveform, worst_error)
 
 CASES = Path(__file__).parent / "cases"
 BINARY = np.array([128, 64, 32, 16, 8, 4, 2, 1, 0.5])
@@ -152,3 +152,76 @@ def test_overrange_error(code, end, level, error):
 def test_overrange_error_rejects_a_bad_case(end, level):
     with pytest.raises(MeasurementError):
         overrange_error(end, end, level)
+
+
+# the IP's own code, read at word_valid
+
+PERIOD = 10e-9
+STEPS = np.linspace(0, 60e-9, 1201)
+
+
+def pulse(start, stop):
+    """A 1 V pulse with 0.1 ns edges on the time grid of STEPS."""
+    return np.interp(STEPS, [0, start, start + 0.1e-9, stop, stop + 0.1e-9, 1],
+                     [0, 0, 1, 1, 0, 0])
+
+
+def code_record(codes, word_delay=PERIOD, drop=None):
+    """valid for one period at 12 ns and 32 ns, word_valid word_delay later, with the codes on eight bits."""
+    valid = np.zeros_like(STEPS)
+    word_valid = np.zeros_like(STEPS)
+    bits = np.zeros((len(STEPS), 8))
+    for index, (start, code) in enumerate(zip([12e-9, 32e-9], codes)):
+        valid += pulse(start, start + PERIOD)
+        if index == drop:
+            continue
+        word = pulse(start + word_delay, start + word_delay + PERIOD)
+        word_valid += word
+        for column in range(8):
+            if (code >> (7 - column)) & 1:
+                bits[:, column] += word
+    return valid, word_valid, bits
+
+
+def test_codes_read_most_significant_bit_first():
+    assert codes_from_waveform(STEPS, *code_record([129, 6]), 0.5).tolist() == [129, 6]
+    assert codes_from_waveform(STEPS, *code_record([6, 129]), 0.5).tolist() == [6, 129]
+    assert codes_from_waveform(STEPS, *code_record([255, 0]), 0.5).tolist() == [255, 0]
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.5 * PERIOD, 2 * PERIOD])
+def test_word_valid_must_follow_by_one_period(delay):
+    with pytest.raises(MeasurementError):
+        codes_from_waveform(STEPS, *code_record([129, 6], word_delay=delay), 0.5)
+
+
+@pytest.mark.parametrize("drop", [0, 1])
+def test_a_missing_word_fails(drop):
+    with pytest.raises(MeasurementError):
+        codes_from_waveform(STEPS, *code_record([129, 6], drop=drop), 0.5)
+
+
+def test_garbled_code_record_fails():
+    valid, word_valid, bits = code_record([129, 6])
+    garbled = bits.copy()
+    garbled[300, 2] = np.nan
+    with pytest.raises(MeasurementError):
+        codes_from_waveform(STEPS, valid, word_valid, garbled, 0.5)
+    with pytest.raises(MeasurementError):
+        codes_from_waveform(STEPS, valid, word_valid, bits[:-1], 0.5)
+    with pytest.raises(MeasurementError):
+        codes_from_waveform(STEPS, np.zeros_like(STEPS), np.zeros_like(STEPS), bits, 0.5)
+
+
+def test_codes_at_two_clock_rates():
+    # a word at a 10 ns clock, then one whose valid and word_valid last 14 ns
+    valid = pulse(2e-9, 12e-9) + pulse(26e-9, 40e-9)
+    word_valid = pulse(12e-9, 22e-9) + pulse(40e-9, 54e-9)
+    bits = np.zeros((len(STEPS), 8))
+    bits[:, 0] = pulse(12e-9, 22e-9)
+    bits[:, 7] = pulse(40e-9, 54e-9)
+    assert codes_from_waveform(STEPS, valid, word_valid, bits, 0.5).tolist() == [128, 1]
+    # the second word 4 ns after its valid pulse ends
+    late = pulse(12e-9, 22e-9) + pulse(44e-9, 58e-9)
+    with pytest.raises(MeasurementError):
+        codes_from_waveform(STEPS, valid, late, bits, 0.5)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.dc_codes import (LEVELS, NOMINAL_WEIGHTS, code_mismatches, conversion_plan, ip_codes,
+from benches.dc_codes import (LEVELS, NOMINAL_WEIGHTS, code_mismatches, conversion_plan,
                               largest_difference, largest_residue, level_rows, model_decisions, node_range,
                               parting_residues)
 from model.conversion import MeasurementError, code8, estimate, read_weights, register_weights
@@ -157,65 +157,6 @@ def test_parting_fails_on_bad_input():
     # marked as differing with equal words
     with pytest.raises(MeasurementError):
         parting_residues([WORD], [WORD], [residues], [True])
-
-
-# the IP's own code
-
-PERIOD = 10e-9
-STEPS = np.linspace(0, 60e-9, 1201)
-
-
-def pulse(start, stop):
-    """A 1 V pulse with 0.1 ns edges on the time grid of STEPS."""
-    return np.interp(STEPS, [0, start, start + 0.1e-9, stop, stop + 0.1e-9, 1],
-                     [0, 0, 1, 1, 0, 0])
-
-
-def code_record(codes, word_delay=PERIOD, drop=None):
-    """valid for one period at 12 ns and 32 ns, word_valid word_delay later, with the codes on eight bits."""
-    valid = np.zeros_like(STEPS)
-    word_valid = np.zeros_like(STEPS)
-    bits = np.zeros((len(STEPS), 8))
-    for index, (start, code) in enumerate(zip([12e-9, 32e-9], codes)):
-        valid += pulse(start, start + PERIOD)
-        if index == drop:
-            continue
-        word = pulse(start + word_delay, start + word_delay + PERIOD)
-        word_valid += word
-        for column in range(8):
-            if (code >> (7 - column)) & 1:
-                bits[:, column] += word
-    return valid, word_valid, bits
-
-
-def test_codes_read_most_significant_bit_first():
-    assert ip_codes(STEPS, *code_record([129, 6]), 0.5).tolist() == [129, 6]
-    assert ip_codes(STEPS, *code_record([6, 129]), 0.5).tolist() == [6, 129]
-    assert ip_codes(STEPS, *code_record([255, 0]), 0.5).tolist() == [255, 0]
-
-
-@pytest.mark.parametrize("delay", [0.0, 0.5 * PERIOD, 2 * PERIOD])
-def test_word_valid_must_follow_by_one_period(delay):
-    with pytest.raises(MeasurementError):
-        ip_codes(STEPS, *code_record([129, 6], word_delay=delay), 0.5)
-
-
-@pytest.mark.parametrize("drop", [0, 1])
-def test_a_missing_word_fails(drop):
-    with pytest.raises(MeasurementError):
-        ip_codes(STEPS, *code_record([129, 6], drop=drop), 0.5)
-
-
-def test_garbled_code_record_fails():
-    valid, word_valid, bits = code_record([129, 6])
-    garbled = bits.copy()
-    garbled[300, 2] = np.nan
-    with pytest.raises(MeasurementError):
-        ip_codes(STEPS, valid, word_valid, garbled, 0.5)
-    with pytest.raises(MeasurementError):
-        ip_codes(STEPS, valid, word_valid, bits[:-1], 0.5)
-    with pytest.raises(MeasurementError):
-        ip_codes(STEPS, np.zeros_like(STEPS), np.zeros_like(STEPS), bits, 0.5)
 
 
 def test_mismatches_found_either_way():

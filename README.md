@@ -307,7 +307,9 @@ outputs. The flow's `DONT_USE_CELLS` keep out the kit's slowest gates, and
 adders are mapped by Yosys rather than onto the kit's full-adder cells,
 whose ripple takes about 1 ns a bit at ss_n40C_1v60. `doc/failures.md`
 tells how the design got there. The converter benches keep their d_cosim
-delay of 1.9 ns, which covers the routed clock-to-output.
+delay of 1.9 ns, which covers the routed clock-to-output, and both
+`dc_codes` and the power bench read the IP's own `code` at each
+`word_valid`.
 
 Three Icarus testbenches check the logic. The controller's bench drives it
 through the d_cosim wrapper around a behavioural converter with the nominal
