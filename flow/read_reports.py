@@ -50,18 +50,25 @@ def read_timing(path):
     return figures
 
 
-def read_route(path):
-    """Detailed-route DRC errors and nets with antenna violations, from the route step's metrics."""
+def read_metrics(path):
+    """A metrics JSON file of the stock flow, as a table."""
     try:
         metrics = json.load(open(path))
     except OSError as error:
         raise ReportError(f"{path}: {error.strerror}")
     except json.JSONDecodeError as error:
         raise ReportError(f"{path}: not JSON ({error.msg})")
+    if not isinstance(metrics, dict):
+        raise ReportError(f"{path}: not a table of metrics")
+    return metrics
 
+
+def read_route(path):
+    """Detailed-route DRC errors and nets with antenna violations, from the route step's metrics."""
+    metrics = read_metrics(path)
     counts = []
     for key in (ROUTE_DRC, ROUTE_ANTENNA):
-        value = metrics.get(key) if isinstance(metrics, dict) else None
+        value = metrics.get(key)
         if not isinstance(value, int) or isinstance(value, bool) or value < 0:
             raise ReportError(f"{path}: no count under {key}")
         counts.append(value)
@@ -73,15 +80,7 @@ def read_size(path):
 
     Fill cells are not counted among the standard cells there.
     """
-    try:
-        metrics = json.load(open(path))
-    except OSError as error:
-        raise ReportError(f"{path}: {error.strerror}")
-    except json.JSONDecodeError as error:
-        raise ReportError(f"{path}: not JSON ({error.msg})")
-    if not isinstance(metrics, dict):
-        raise ReportError(f"{path}: not a table of metrics")
-
+    metrics = read_metrics(path)
     values = {}
     for key in (CELL_COUNT, CELL_AREA, TAP_COUNT, TAP_AREA, DIE_AREA):
         value = metrics.get(key)
