@@ -685,7 +685,11 @@ of the difference is the flow, which now routes the correction with the
 controller: it took 9.8 minutes against 2.4, and because its rows come
 late in the specification's order, it starts when most of the converter's
 benches are done and sets the configuration's wall time. Why the faults
-took 151 s longer was not looked into. Runs of earlier commits on this
+took 151 s longer was not looked into. After a review of the change, the
+power bench reads the IP's own code too and the flow's report reader was
+tidied (commits a3501e7 and e1fd05a). A clean-clone run of e1fd05a ended
+SIGNOFF PASS in every configuration in 21.7 minutes and 81.1 CPU minutes,
+with every row's figure in `signoff/adc.toml` equal to the run above. Runs of earlier commits on this
 machine moved by about a quarter from run to run (4866b17 10.4 minutes,
 cbd69cb 12.9, 47340ae 11.2, 748328a 13.3).
 
