@@ -55,8 +55,12 @@ specification row that cover it in every sign-off run.
      - medium
      - The sampler turns on in cycle 11 with the final code still on the
        ladder, so the 50 Ohm source absorbs the return to the sample state in
-       cycle 0. Every device keeps Vgs, Vgd and Vds at most 1.95 V for longer
-       than 0.2 ns (gate to bulk exempt while inverted).
+       cycle 0. Every sampler device keeps Vgs, Vgd and Vds at most 1.95 V
+       for longer than 0.2 ns (gate to bulk exempt while inverted). The
+       ladder's reset inverter does not: at ff_hot it goes over 1.95 V for
+       longer than 0.2 ns at each edge of rstl, because rstl couples to
+       resetbar along the array. No bench prints the ladder's device
+       voltages.
      - ``dc_codes``, with levels in alternating full-scale order, prints
        ``bootstrap_p_max_v`` and ``bootstrap_n_max_v`` at every corner.
    * - Preamplifier noise at ff_hot: gain 3.0 with 3.54 kOhm loads and an

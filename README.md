@@ -63,7 +63,7 @@ the row runs at.
 | DNL after blind calibration, least | above -1 LSB | -0.845 LSB | ss_hot | -0.830 to -0.701 LSB | model |
 | Model against the IP's codes on the 16 DC levels of the `dc_codes` run | at most 1 LSB | 1 LSB | tt, ss_cold, ss_hot, ff_hot | | model and extracted |
 | SFDR after blind calibration (stretch) | at least 55 dB | 71.04 dB | ss_hot | 72.18 to 73.33 dB | model |
-| DC code error, 16 levels and two rail inputs at 10 MS/s, the IP's code with the nominal weights | at most 3 LSB | 2 LSB | ss_cold, ss_hot, ff_hot | 1 LSB | extracted |
+| DC code error, 16 levels (code centres 8 to 248) and two rail inputs at 10 MS/s, the IP's code with the nominal weights | at most 3 LSB | 2 LSB | ss_cold, ss_hot, ff_hot | 1 LSB | extracted |
 | The IP's code against the reconstruction from its decisions (a row of our own) | 0 conversions | 0 | every corner | | extracted, logic in d_cosim |
 | Conversions to the first good code after the supply ramp | at most 2 | 2 | tt, ss_cold, ss_hot | 1 | extracted |
 | Power at 10 MS/s, typical | at most 1.8 mW | 0.416 mW | tt | | extracted |
@@ -387,9 +387,10 @@ cbd69cb after its CI run (5.7 minutes and 28 CPU minutes on 8 cores), it
 ended SIGNOFF PASS with a worst code error of 2 LSB (sample 8) and 1 LSB in
 the other seven, as on commit 3109ed7. Both rail conversions read 255 and 0 in every sample, and
 the highest ladder node reached 1.89 to 1.93 V. Eight samples say little
-about the tails. A part at 3 sigma of comparator offset is about 1.7 LSB off,
-which on top of the 2 LSB of gain error at the ss and ff corners would
-exceed 3 LSB.
+about the tails. At the offset sigma of 2.90 mV (16 samples at tt), a part
+at 3 sigma is about 1.4 LSB off, which on top of the 2 LSB of code error
+that the 16 levels of `dc_codes` (code centres 8 to 248) show at the ss and
+ff corners would exceed 3 LSB.
 
 ### Layout
 
@@ -460,7 +461,9 @@ noise, which the pole budget protects, stays under 0.42 mV.
 
 ### Known weaknesses
 
-The DC code error leaves 1 LSB of margin at the ss and ff corners. About
+At the 16 levels of `dc_codes` (code centres 8 to 248) the DC code error
+leaves 1 LSB of margin at the ss and ff corners. A gain error grows toward
+the ends of full scale, and no margin is claimed nearer them. About
 45 fF of wiring and plate capacitance on each internal node of the ladder
 does not follow the MIM corner, so the lower weights move by 1 to 1.5%
 against the tt table there. The blind calibration takes this radix error

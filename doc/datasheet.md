@@ -113,7 +113,7 @@ for it.
 | Model against the IP's codes, 16 DC levels, largest difference | 1 | 1 | 1 | LSB | at most 1 | model and extracted |
 | Model against transistors, 16 DC levels, largest difference of x | 0.78 | 0.78 | 0.84 | LSB | | model and extracted |
 | Model residue where a differing level's decisions part, largest | 0.13 | 1.21 | 1.21 | mV | | model and extracted |
-| DC code error, 16 levels and two rail inputs, the IP's code with the nominal weights | 1 | 1 | 2 | LSB | at most 3 | extracted |
+| DC code error, 16 levels (code centres 8 to 248) and two rail inputs, the IP's code with the nominal weights | 1 | 1 | 2 | LSB | at most 3 | extracted |
 | Conversions after the supply ramp to a good code | 1 | 2 | 2 | | at most 2 | extracted |
 | Power, 10 MS/s | | 0.416 | | mW | at most 1.8 | extracted |
 | Power, 2 MS/s | | 0.114 | | mW | at most 0.4 | extracted |
@@ -209,8 +209,8 @@ reset gates.
 
 ## Limitations
 
-The offset is untrimmed. At 4.6 mV sigma (0.74 LSB) a part at 3 sigma reads
-about 2.2 LSB off with nominal weights. The model's corner runs hold no
+The offset is untrimmed. At 2.90 mV sigma (0.46 LSB) a part at 3 sigma reads
+about 1.4 LSB off with nominal weights. The model's corner runs hold no
 mismatch, so their figures carry no such offset. A constant offset moves
 every code alike and leaves SNDR, INL and DNL as they are, but it eats into
 the over-range on one side.
